@@ -1,0 +1,58 @@
+* Trivane calibration from enable, whole circuit with tune_ctrl in d_cosim
+.include header.spice
+.include cells.spice
+.include circuits/coil.spice
+.include circuits/trivane_rf.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* -30 dBm tone from 50 ohm, 20 mV peak EMF
+vrf emf 0 dc 0 sin(0 20m 2.44g)
+rsource emf rfin 50
+
+* mixer input
+xmixer out 0 cap_cmim w=7.5u l=7.5u
+
+* 20 MHz clock and enable, 100 ps edges through the pad resistance
+vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+rclock clock_source clk 100
+venable enable_source 0 pwl(0 0 20n 0 20.1n {vdd})
+renable enable_source en 100
+vreset reset_n 0 pwl(0 0 5n 0 5.1n {vdd})
+vlow low 0 0
+
+xrf rfin out iref en det_en cmp_en b0 b1 b2 b3 arm force clk better vdd 0 trivane_rf
+
+* controller through bridges, most significant bit first on each vector
+abridge_in [low low low low low better en reset_n clk] [d_code3 d_code2 d_code1 d_code0 d_manual d_better d_en d_reset_n d_clk] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+actrl [d_code3 d_code2 d_code1 d_code0 d_manual d_better d_en d_reset_n d_clk] [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] null controller
+.model controller d_cosim simulation="./tune_ctrl.so"
+abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done cmp_en det_en force arm b3 b2 b1 b0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* trapezoidal at 8 ps: a coarser step warps the tank against the tone
+.option method=trap
+.tran 8p 2.12u 0 8p
+.save v(out) v(xrf.xcore.g1) v(xrf.det) v(done) v(b0) v(b1) v(b2) v(b3) v(en) v(better) v(arm) i(vdd) v(xrf.xbank.xunit0.drain) v(xrf.xbank.xunit1a.drain) v(xrf.xbank.xunit2a.drain) v(xrf.xbank.xunit3a.drain)
+
+.meas tran t_enable when v(en)='vdd/2' rise=1
+.meas tran t_done when v(done)='vdd/2' rise=1
+.meas tran held_b0 find v(b0) at=2.02u
+.meas tran held_b1 find v(b1) at=2.02u
+.meas tran held_b2 find v(b2) at=2.02u
+.meas tran held_b3 find v(b3) at=2.02u
+.meas tran supply_current avg i(vdd) from=2.02u to=2.12u
+
+* largest bank switch drain, first unit of each bit
+.meas tran drain_max_b0 max v(xrf.xbank.xunit0.drain)
+.meas tran drain_max_b1 max v(xrf.xbank.xunit1a.drain)
+.meas tran drain_max_b2 max v(xrf.xbank.xunit2a.drain)
+.meas tran drain_max_b3 max v(xrf.xbank.xunit3a.drain)
+
+* input gate bias, averaged over ten tone periods, when code 0 is sampled (cycle 5) and at the end
+.meas tran gate_at_cycle5 avg v(xrf.xcore.g1) from=270.902n to=275n
+.meas tran gate_final avg v(xrf.xcore.g1) from=2.115902u to=2.12u
+.end

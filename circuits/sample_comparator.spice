@@ -1,0 +1,96 @@
+* Auto-zeroed sample-and-compare comparator for the code sweep
+
+.subckt sample_comparator det arm force clk en better nbias vdd vss
+
+* Enable and bias
+xpen en_n en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; logic only
+xnen en_n en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+xheader vdd_on en_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 10 mV drop at 45 uA, cuts every static path when en is low
+xsink pbias nbias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit nbias mirror, 5 uA
+xpdiode pbias pbias vdd_on vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ID/W 2.5 uA/um, gm/ID 7.5 from build/gmid tt pmos L1.0
+
+* First stage
+xhold hold det cap_cmim w=18u l=18u ; 0.49 pF, kT/C 0.1 mV rms at 85 C and a 5 ns settle through the detector's 5 kohm
+xm1 first hold vss vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ID/W 1.25 uA/um, gm/ID 20 at tt, trip 0.37 V at slow_cold keeps the zero switch on
+xload1 first pbias vdd_on vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA, gain about 25 with xm1
+xzero1 first sample hold vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 9 kohm at 0.37 V and slow_cold, slews the hold node in the forced sample
+cwire_hold hold vss 2f ; estimated wire load
+cwire_first first vss 1f ; estimated wire load
+
+* Threshold trim
+* The trim node steps down by vdd/68 when the second stage zero is released,
+* which moves the hold node by Ctrim/Chold of that, 0.35 mV of det at 1.2 V.
+* The filter delays the step by about 1.5 ns so that the zero switches are off first.
+xtrim hold trim cap_cmim w=2.5u l=2.5u ; 9.8 fF, a ratio to the hold capacitor
+xrtrim1 second_zero trim_filter vss rppd w=0.5u l=113u ; 59 kohm
+xctrim trim_filter vss cap_cmim w=5.7u l=5.7u ; 50 fF, 1.5 ns with the trim resistors
+xrtrim2 trim_filter trim vss rppd w=0.5u l=113u ; 59 kohm
+xrtrim3 trim vss vss rppd w=1u l=6.5u ; 1.75 kohm, sets the step with the two above
+
+* Second stage, det side
+xcouple second_in first cap_cmim w=8.1u l=8.1u ; 100 fF against 25 fF of gate, keeps 80 % of the first stage swing
+xm2 second second_in vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same density as xm1
+xload2 second pbias vdd_on vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+xzero2 second second_zero second_in vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 15 kohm at slow_cold
+cwire_second_in second_in vss 1f ; estimated wire load
+cwire_second second vss 1f ; estimated wire load
+
+* Second stage, reference side
+xcouple_ref second_ref_in vss cap_cmim w=8.1u l=8.1u ; matches xcouple
+xm2_ref second_ref second_ref_in vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xm2
+xload2_ref second_ref pbias vdd_on vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xload2
+xzero2_ref second_ref second_zero second_ref_in vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; cancels the injection of xzero2
+cwire_second_ref_in second_ref_in vss 1f ; estimated wire load
+cwire_second_ref second_ref vss 1f ; estimated wire load
+
+* Clock
+xpclk clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the latch tail and resets
+xnclk clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as above
+
+* StrongARM latch
+* Pmos inputs because both second stage outputs sit at 0.3 to 0.4 V.
+xtail tail clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; decides in under 0.5 ns at slow_cold
+xin_keep mid_keep second tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; offset about 5 mV, 25 uV at det
+xin_better mid_better second_ref tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as above
+xpkeep latch_keep latch_better mid_keep vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration
+xpbetter latch_better latch_keep mid_better vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration
+xnkeep latch_keep latch_better vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; regeneration
+xnbetter latch_better latch_keep vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; regeneration
+xreset_keep latch_keep clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; resets low while clk is low
+xreset_better latch_better clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+
+* SR latch
+* The pull-ups are weak so that the latch outputs can set and clear it.
+xset better_n latch_better vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; overrides a 0.3/0.5 pull-up
+xclear better latch_keep vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xpq better better_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up
+xnq better better_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+xpqn better_n better vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up
+xnqn better_n better vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+
+* Sample gate
+* force alone closes the switch, so the forced sample also takes the low half
+* of cycle 4 and starts from a hold node that has floated since enable.
+xnforce sample_n force vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+xnclk_and sample_n clk stack1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
+xnarm_and stack1 arm stack2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
+xnbetter_and stack2 better vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
+xpforce pullup force vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
+xpclk_or sample_n clk pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
+xparm_or sample_n arm pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
+xpbetter_or sample_n better pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
+xpsample sample sample_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives xzero1
+xnsample sample sample_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+cwire_sample sample vss 2f ; estimated wire load
+
+* Second stage zero
+* The second stage is zeroed with the sample but released about 14 ns after
+* the sampling switch opens. By then the first stage and the detector's RC
+* have settled, so the charge that xzero1 leaves on the hold node is stored too.
+xrdelay sample_n second_delay vss rppd w=0.5u l=96u ; 50 kohm
+xcdelay second_delay vss cap_cmim w=16.3u l=16.3u ; 0.4 pF, 14 ns release delay at tt
+xndelay second_delay sample vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties the delay at once when the sample starts
+xpzero second_zero second_delay vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the zero switches and the trim divider
+xnzero second_zero second_delay vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+
+.ends sample_comparator

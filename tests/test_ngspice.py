@@ -1,0 +1,34 @@
+import pytest
+
+from trivane.calibrate import code_from_bits
+from trivane.ngspice import SimulationError, need, parse_log
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_figures_with_trailing_windows():
+    figures = parse_log((CASES / "tran_ok.log").read_text())
+    assert figures["t_done"] == pytest.approx(1.82611e-06)
+    assert figures["supply_current"] == pytest.approx(-3.108429e-03)
+    assert figures["drain_max_b0"] == pytest.approx(1.345992)
+
+
+def test_failed_measure_and_aborted_run_fail():
+    with pytest.raises(SimulationError):
+        parse_log((CASES / "tran_failed_measure.log").read_text())
+    with pytest.raises(SimulationError):
+        parse_log((CASES / "tran_timestep.log").read_text())
+
+
+def test_missing_figure_fails():
+    figures = parse_log((CASES / "tran_ok.log").read_text())
+    with pytest.raises(SimulationError):
+        need(figures, "held_b0")
+
+
+def test_code_from_bits_order():
+    # b0 high alone is 1, b3 high alone is 8
+    assert code_from_bits([1.2, 0.0, 0.0, 0.0], 1.2) == 1
+    assert code_from_bits([0.0, 0.0, 0.0, 1.2], 1.2) == 8
+    assert code_from_bits([1.2, 0.0, 1.2, 1.2], 1.2) == 13
+    assert code_from_bits([0.59, 0.61, 0.0, 0.0], 1.2) == 2

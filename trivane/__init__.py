@@ -1,0 +1,1 @@
+"""Trivane measurement and table tools."""

@@ -1,0 +1,130 @@
+"""Calibrate bench: the whole circuit from enable at one corner, then the full code sweep.
+
+Run by signoff as a command bench. It prints the calibrated figures as 'name = value'
+and exits non-zero when any simulation or measure fails.
+"""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import rf
+from .ngspice import SimulationError, environment, finish, need, prepare_run_folder, start
+from .spice_data import column, read_wrdata
+
+SOURCE_OHM = 50.0
+CODES = 16
+T_ENABLE_EDGE = 20e-9
+CLOCK_FIRST_EDGE = 25e-9
+CLOCK_PERIOD = 50e-9
+RF_PERIOD = 1 / 2.44e9
+
+
+def code_from_bits(bits, vdd):
+    return sum(1 << index for index, level in enumerate(bits) if level > vdd / 2)
+
+
+def sweep_gains(run_folder):
+    """Gain at 2.44 GHz, band ripple and worst S11 of every code from the .ac sweep."""
+    table = {}
+    for code in range(CODES):
+        path = Path(run_folder) / f"ac_code{code}"
+        data = read_wrdata(path)
+        frequency = column(data, "frequency", path)
+        v_out = column(data, "v(out)", path)
+        v_port = column(data, "v(rfin)", path)
+        table[code] = {
+            "gain_db": rf.gain_at_db(frequency, v_out, 1.0),
+            "ripple_db": rf.ripple_db(frequency, v_out, 1.0),
+            "s11_db": rf.worst_s11_db(frequency, v_port, 1.0),
+        }
+    return table
+
+
+def noise_figure(run_folder, code):
+    path = Path(run_folder) / f"noise_code{code}"
+    data = read_wrdata(path)
+    return rf.noise_figure_db(column(data, "frequency", path), column(data, "inoise_spectrum", path), SOURCE_OHM)
+
+
+def main():
+    env = environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    root = Path.cwd()
+    run_folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    temperature = float(env["SIGNOFF_TEMP"])
+    benches = root / "benches"
+
+    prepare_run_folder(run_folder, root)
+    library = root / "build/cosim/tune_ctrl.so"
+    if not library.is_file():
+        raise SimulationError(f"{library} is missing: run 'make cosim' first")
+    link = run_folder / "tune_ctrl.so"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(library)
+    for name in ("header.spice", "cells.spice"):
+        if not (run_folder / name).is_file():
+            raise SimulationError(f"{run_folder / name} is missing")
+    (run_folder / "source_temperature.spice").write_text(
+        f".param source_dtemp={16.85 - temperature:.4f}\n")
+
+    started = time.time()
+    transient = start(benches / "calibrate_tran.sp", run_folder, "calibrate_tran.log")
+    sweep = start(benches / "calibrate_ac.sp", run_folder, "calibrate_ac.log")
+    need(finish(sweep), "ac_complete", "calibrate_ac.log")
+    codes = sweep_gains(run_folder)
+    best, best_gain = rf.best_code([codes[code]["gain_db"] for code in range(CODES)])
+
+    # fixed-code transients about the .ac peak
+    first, last = max(0, best - 2), min(CODES - 1, best + 2)
+    (run_folder / "fixed_codes.spice").write_text(f".csparam code_first={first}\n.csparam code_last={last}\n")
+    fixed = finish(start(benches / "calibrate_fixed.sp", run_folder, "calibrate_fixed.log"))
+    swings = [need(fixed, f"fixed_swing_code{code}", "calibrate_fixed.log") for code in range(first, last + 1)]
+    transient_peak = first + int(np.argmax(swings))
+
+    figures = finish(transient)
+    t_enable = need(figures, "t_enable", "calibrate_tran.log")
+    t_done = need(figures, "t_done", "calibrate_tran.log")
+    held = code_from_bits([need(figures, f"held_b{bit}", "calibrate_tran.log") for bit in range(4)], vdd)
+    idd_ma = -1e3 * need(figures, "supply_current", "calibrate_tran.log")
+    drain_max = max(value for name, value in figures.items() if name.startswith("drain_max_"))
+    gate_error_mv = 1e3 * abs(need(figures, "gate_at_cycle5", "calibrate_tran.log")
+                              - need(figures, "gate_final", "calibrate_tran.log"))
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report = {
+        "cal_error_db": best_gain - codes[held]["gain_db"],
+        "cal_time_us": (t_done - t_enable) * 1e6,
+        "gain_db": codes[held]["gain_db"],
+        "ripple_db": codes[held]["ripple_db"],
+        "nf_db": noise_figure(run_folder, held),
+        "s11_db": codes[held]["s11_db"],
+        "idd_ma": idd_ma,
+        "code": held,
+        "best_code": best,
+        "code_offset_tran_ac": transient_peak - best,
+        "switch_drain_max_v": drain_max,
+        "gate_error_cycle5_mv": gate_error_mv,
+        "cpu_s": children.ru_utime + children.ru_stime,
+        "wall_s": time.time() - started,
+    }
+    print("code  gain_db  ripple_db  s11_db")
+    for code in range(CODES):
+        row = codes[code]
+        print(f"{code:4d}  {row['gain_db']:7.2f}  {row['ripple_db']:9.2f}  {row['s11_db']:6.2f}")
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"calibrate failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+"""Readers for ngspice wrdata tables."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class DataError(ValueError):
+    """An input table is missing, empty or garbled."""
+
+
+def read_wrdata(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by vector name. A name that stands in two
+    neighbouring columns (ngspice writes complex vectors so) becomes one complex array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such data file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise DataError(f"{path}: no data rows")
+
+    header = lines[0]
+    try:
+        rows = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise DataError(f"{path}: unparsed number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise DataError(f"{path}: {len(header)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise DataError(f"{path}: a value is not finite")
+
+    table = {}
+    column = 0
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            table[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            table[name] = rows[:, column]
+            column += 1
+    return table
+
+
+def column(table, name, path="table"):
+    """One vector of a table, with a clear error where it is absent."""
+    if name not in table:
+        raise DataError(f"{path}: no column {name} (has {', '.join(table)})")
+    return table[name]

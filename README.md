@@ -1,0 +1,80 @@
+# Trivane
+
+Trivane is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on IHP SG13G2 that
+retunes its own output tank every time the radio wakes. The core is a cascode common-source stage
+with inductive source degeneration and an extra gate-source MIM (Cex) for a simultaneous noise
+and power match. Its load is a coil with an rppd Rq across it and a 4-bit binary bank of cap_cmim
+units switched by sg13_lv devices. After enable, the tune_ctrl controller steps the bank through
+all 16 codes while a -30 dBm tone at 2.44 GHz is applied, an envelope detector and a
+sample-and-compare comparator keep the best code, and the detector and comparator power down
+once the best code is applied.
+
+```
+ rfin --Lg-- lna_core ---- out --+-- mixer load (100 fF)
+              |    |             +-- Ld and Rq to vdd
+             Ls  vbias           +-- cap_bank <------------ b[3:0] -------------------+
+              |    |             +-- env_detector -- det --> sample_comparator        |
+             vss  lna_bias <-- iref                          |  ^ arm, force, clk     |
+                                                     better  v  |                     |
+                                                            tune_ctrl ---- code ------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the sign-off command `signoff`, ngspice 45 with XSPICE, Verilator, the SG13G2
+PDK in `$PDK_ROOT/ihp-sg13g2` and Python 3 with numpy, scikit-rf and pytest
+(`python3 -m pip install -r requirements.txt`). `signoff` judges every figure against the
+specification's limits, and only a run whose last line is SIGNOFF PASS is signed off.
+
+Two commands do all the set-up and checking on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make calibrate` | builds tune_ctrl for d_cosim and runs the calibrated whole circuit at tt, printing its results table |
+| `make test` | runs the pytest suite of the Python measurements |
+
+CI (`.ci/run`) installs the packages, builds from source, runs `signoff run signoff/trivane.toml`
+and `make test`, and prints `signoff/pending`, the list of what is not met or not built yet.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| lna_core | circuits/lna_core.spice | M1 and M2 at 100 um, L = 0.13 um, 3 mA; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm |
+| lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
+| cap_bank | circuits/cap_bank.spice | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches and driven pull-ups |
+| env_detector | circuits/env_detector.spice | 16 um source follower, 0.5 pF hold, 10 uA sink, two-section RC filter |
+| sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch |
+| coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
+| trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
+| tune_ctrl | rtl/tune_ctrl.sv | sweep controller in SystemVerilog, run in ngspice through d_cosim |
+
+## Calibration sequence
+
+Counts are 50 ns cycles of the 20 MHz clock after en rises. Codes change on rising edges, and
+arm and force are launched on falling edges so they are steady through each high half.
+
+| Cycle | Action |
+|---|---|
+| 0 to 2 | en synchronised by two flops, the LNA bias settles from the raw en |
+| 2 | det_en and cmp_en high, code 0 applied |
+| 5 | force: code 0 is sampled as the held best |
+| 4 + 2k | code k applied, for k = 1 to 15 |
+| 5 + 2k | arm: the comparator decides on the rising edge, samples det in the high half when better, and the controller records k on the falling edge |
+| 36 | best code applied, done high, det_en and cmp_en low |
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one block a file, trivane_rf.spice and coil.spice |
+| benches/ | the calibrate and stability decks; benches/blocks/ holds each block's own testbenches |
+| rtl/, tb/ | tune_ctrl.sv and its one-vector d_cosim wrapper |
+| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate bench |
+| signoff/ | trivane.toml, the locked limits and pending |
+| doc/ | design review and design failures |
+| tests/ | pytest, with its inputs in tests/cases/ |
