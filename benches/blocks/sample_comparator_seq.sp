@@ -2,10 +2,10 @@ sample_comparator sequence bench
 
 .param det0=0.7
 * det per code, relative to det0
-.param c1=3m c2=4m c3=4.1m c4=3m c5=-30m c6=-10m c7=-2m c8=5m
-.param c9=5.8m c10=6.6m c11=7.4m c12=8.2m c13=9m c14=9.8m c15=9.6m
+.param code1=3m code2=4m code3=4.1m code4=3m code5=-30m code6=-10m code7=-2m code8=5m
+.param code9=5.8m code10=6.6m code11=7.4m code12=8.2m code13=9m code14=9.8m code15=9.6m
 * after the sweep: a long loss, a small step for the divider ratio, then a small win
-.param c16=-20.2m c17=-18.2m c18=10.8m
+.param code16=-20.2m code17=-18.2m code18=10.8m
 
 .option method=trap
 
@@ -29,15 +29,15 @@ varm arm 0 pwl(0 0
 
 * detector stand-in, code k applied just after rising edge 4+2k, code 0 at edge 2
 vdetsrc detsrc 0 pwl(0 {det0}
-+ 300.5n {det0} 301.5n {det0+c1} 400.5n {det0+c1} 401.5n {det0+c2}
-+ 500.5n {det0+c2} 501.5n {det0+c3} 600.5n {det0+c3} 601.5n {det0+c4}
-+ 700.5n {det0+c4} 701.5n {det0+c5} 800.5n {det0+c5} 801.5n {det0+c6}
-+ 900.5n {det0+c6} 901.5n {det0+c7} 1000.5n {det0+c7} 1001.5n {det0+c8}
-+ 1100.5n {det0+c8} 1101.5n {det0+c9} 1200.5n {det0+c9} 1201.5n {det0+c10}
-+ 1300.5n {det0+c10} 1301.5n {det0+c11} 1400.5n {det0+c11} 1401.5n {det0+c12}
-+ 1500.5n {det0+c12} 1501.5n {det0+c13} 1600.5n {det0+c13} 1601.5n {det0+c14}
-+ 1700.5n {det0+c14} 1701.5n {det0+c15} 1780n {det0+c15} 1781n {det0+c16}
-+ 3451n {det0+c16} 3452n {det0+c17} 3500.5n {det0+c17} 3501.5n {det0+c18})
++ 300.5n {det0} 301.5n {det0+code1} 400.5n {det0+code1} 401.5n {det0+code2}
++ 500.5n {det0+code2} 501.5n {det0+code3} 600.5n {det0+code3} 601.5n {det0+code4}
++ 700.5n {det0+code4} 701.5n {det0+code5} 800.5n {det0+code5} 801.5n {det0+code6}
++ 900.5n {det0+code6} 901.5n {det0+code7} 1000.5n {det0+code7} 1001.5n {det0+code8}
++ 1100.5n {det0+code8} 1101.5n {det0+code9} 1200.5n {det0+code9} 1201.5n {det0+code10}
++ 1300.5n {det0+code10} 1301.5n {det0+code11} 1400.5n {det0+code11} 1401.5n {det0+code12}
++ 1500.5n {det0+code12} 1501.5n {det0+code13} 1600.5n {det0+code13} 1601.5n {det0+code14}
++ 1700.5n {det0+code14} 1701.5n {det0+code15} 1780n {det0+code15} 1781n {det0+code16}
++ 3451n {det0+code16} 3452n {det0+code17} 3500.5n {det0+code17} 3501.5n {det0+code18})
 rdet detsrc det 5k
 xcdet det 0 cap_cmim w=18.2u l=18.2u
 
@@ -46,7 +46,7 @@ xdut det arm force clk en better nbias vdd 0 sample_comparator
 .control
 set num_threads=1
 save v(vdd) v(better) v(det) v(xdut.hold) v(xdut.sample) i(vdd)
-tran 8p 3750n 0 8p
+tran 8p 3900n 0 8p
 
 * decisions at rising edge 5+2k, read 5 ns and 20 ns after it
 compose expect values 0 1 1 0 0 0 0 0 1 1 1 1 1 1 1 0
@@ -106,24 +106,41 @@ echo sample_glitches = $&glitch
 let errors = errors + glitch
 
 * droop of the held level over 1.6 us, referred to det through the C1 divider
-let x1 = 0
-let x2 = 0
-let x3 = 0
-let d2 = 0
-let d3 = 0
+* Every figure below starts at a sentinel, so a measure that fails is counted.
+let unset = 1e9
+let x1 = unset
+let x2 = unset
+let x3 = unset
+let d2 = unset
+let d3 = unset
+let bhold = unset
+let ion = unset
+let ioff = unset
+let istat = unset
 meas tran x1 find v(xdut.hold) at=1850n
 meas tran x2 find v(xdut.hold) at=3450n
 meas tran d2 find v(det) at=3450n
 meas tran x3 find v(xdut.hold) at=3495n
 meas tran d3 find v(det) at=3495n
+meas tran bhold find v(better) at=3570n
+meas tran ion avg i(vdd) from=1850n to=1950n
+meas tran ioff avg i(vdd) from=3800n to=3900n
+meas tran istat avg i(vdd) from=3880n to=3898n
+let missing = 0
+foreach name x1 x2 x3 d2 d3 bhold ion ioff istat
+  if $name eq unset
+    let missing = missing + 1
+  end
+end
+echo missing_measures = $&missing
+let errors = errors + missing
+
 let alpha = (x3 - x2)/(d3 - d2)
 let droop = -1000*(x2 - x1)/alpha
 echo alpha = $&alpha
 echo droop_mv = $&droop
 
 * a small win after the long hold
-let bhold = -10
-meas tran bhold find v(better) at=3570n
 let held = 0
 if bhold > half
   let held = 1
@@ -135,12 +152,6 @@ end
 echo errors = $&errors
 
 * supply current on, off, and off with the clock low
-let ion = 0
-let ioff = 0
-let istat = 0
-meas tran ion avg i(vdd) from=1850n to=1950n
-meas tran ioff avg i(vdd) from=3650n to=3750n
-meas tran istat avg i(vdd) from=3680n to=3698n
 let ion = -1e6*ion
 let ioff = -1e6*ioff
 let istat = -1e6*istat

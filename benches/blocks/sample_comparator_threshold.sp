@@ -24,6 +24,7 @@ xdut det arm force clk en better nbias vdd 0 sample_comparator
 .control
 set num_threads=1
 save v(vdd) v(better)
+set failed = 0
 
 * bisect delta for the decision at rising edge 5, once after a forced sample and once after a win
 foreach case 0 3m
@@ -39,7 +40,8 @@ foreach case 0 3m
     let b = -10
     meas tran b find v(better) at=270n
     if b < -5
-      echo threshold_failed = 1
+      let count = $failed + 1
+      set failed = $&count
     end
     if b > 0.5*v(vdd)[0]
       set hi = $&mid
@@ -56,5 +58,6 @@ foreach case 0 3m
     echo threshold_mv = $&thr
   end
 end
+echo failed_runs = $failed
 .endc
 .end

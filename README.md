@@ -21,7 +21,34 @@ once the best code is applied.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/trivane.toml` (the calibrate and stability
+benches) on the schematic netlists with estimated wire loads. Nothing is drawn or extracted
+yet, so no figure is extracted, and no figure comes from the model, which is not built yet.
+The limits are the specification's.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Gain at 2.44 GHz (dB) | at least 11 | 24.49 | 23.77 | 24.65 | 25.16 |
+| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | 0.17 | 0.20 | 0.19 | 0.14 |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | 2.05 | 2.50 | 1.68 | 1.60 |
+| Largest in-band S11 (dB) | at most -7 (stretch -10) | -19.0 | -15.6 | -16.4 | -14.2 |
+| Calibration error (dB) | at most 0.5 | 0.037 | 0 | 0 | 0 |
+| Calibration time (us) | at most 2 | 1.806 | 1.806 | 1.806 | 1.806 |
+| Supply current after calibration (mA) | at most 5, tt | 3.11 | | | |
+| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | 27.0 | 29.2 | 36.2 | 26.8 |
+| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.959 | 0.966 | 0.965 | 0.953 |
+| Chosen code (best code from the full sweep) | 2 to 13 | 7 (8) | 4 (4) | 4 (4) | 12 (12) |
+| Largest bank switch drain voltage (V) | at most 1.5 | 1.37 | 1.22 | 1.23 | 1.46 |
+| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.008 | 0.054 | 0.046 | 0.008 |
+
+At tt the search held code 7, whose gain is 0.04 dB below code 8, because the peak is flat
+and the comparator's designed threshold keeps the held code on a near tie. Every fixed-code
+transient at the 8 ps step peaked on the same code as .ac. The calibrate bench takes about
+14 CPU minutes a corner (854 s at tt, 862 s at slow_hot, 867 s at slow_cold and 861 s at fast_cold), and the four corners run in parallel.
+
+Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
+search, the controller's self-checking bench, reset test and flow, the layout with its
+extraction, and the four planted faults.
 
 ## Getting started
 
