@@ -39,6 +39,7 @@ while code < 16
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   sp dec 40 100meg 10g
+  * wrs2p refuses to write without the reference impedance as a vector
   let Rbase = 50
   set touchstone = "stability_code{$&code}.s2p"
   wrs2p $touchstone

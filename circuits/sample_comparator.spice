@@ -21,7 +21,7 @@ cwire_first first vss 1f ; estimated wire load
 * The trim node steps down by vdd/68 when the second stage zero is released,
 * which moves the hold node by Ctrim/Chold of that step, 0.35 mV of det at 1.2 V.
 * It is a ratio of like parts, so only vdd moves it between corners. Together
-* with injection and kickback the threshold reads 0.41 to 0.53 mV.
+* with injection and kickback the threshold reads 0.40 to 0.53 mV.
 xtrim hold trim cap_cmim w=2.5u l=2.5u ; 9.8 fF, a ratio to the hold capacitor
 xrtrim second_zero trim vss rppd w=0.5u l=226u ; 118 kohm, 10 uA only while the zero is set
 xrtrim_ground trim vss vss rppd w=1u l=6.5u ; 1.75 kohm, sets the step with xrtrim
@@ -48,7 +48,7 @@ xnclk clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 
 * StrongARM latch
 * Pmos inputs because both second stage outputs sit at 0.3 to 0.4 V.
-xtail tail clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; decides in under 0.5 ns at slow_cold
+xtail tail clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; better settles well inside 5 ns at slow_cold
 xin_keep mid_keep second tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; offset about 5 mV, 45 uV at det behind a preamp gain of 110
 xin_better mid_better second_ref tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as above
 xpkeep latch_keep latch_better mid_keep vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration

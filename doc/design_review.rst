@@ -35,16 +35,19 @@ the design. The last column says what covers it today.
      - serious
      - The threshold is budgeted in dB at slow_hot, the detector is DC coupled so it stays out of square
        law, and the model converts each sample's offset with that corner's detector slope.
-     - calibration at slow_hot on transistors now. calibration_model over mismatch is pending with the
-       model.
+     - calibration at slow_hot on transistors (met, code 4 held and best). The comparator's designed
+       threshold is 0.40 to 0.53 mV in benches/blocks/sample_comparator_threshold.sp (schematic, block
+       bench outside CI), 0.08 to 0.10 dB with the detector's 0.50 mV per 0.1 dB at slow_hot.
+       calibration_model over mismatch is pending with the model.
    * - R4
      - kT/C noise of an AC-coupled follower gate and the 2.44 GHz ripple on the hold node were left out
        of the comparator budget.
      - serious
      - A DC-coupled follower has no floating gate. An RC pole after the follower filters the ripple.
        Detector noise is estimated from .noise and stated as an estimate.
-     - benches/blocks/env_detector_noise.sp (block bench, outside CI). The seeded noise term in the
-       model's search is pending with the model.
+     - benches/blocks/env_detector_noise.sp (block bench, outside CI) estimates about 0.08 dB at
+       3 sigma at slow_hot with the hold node's kT/C, over the 0.05 dB budget. Open, listed in
+       signoff/pending. The seeded noise term in the model's search is pending with the model.
    * - R5
      - Rows that the specification calls extracted would be judged on the schematic.
      - serious

@@ -62,3 +62,38 @@ A 4 um follower sat in moderate inversion and gave 0.47 mV per 0.1 dB. At 16 um 
 inversion and gives 0.50 to 0.58. With its bulk on vss the follower's gain is only 1/n, which
 caps the slope near 0.55, so the planned 0.65 cannot be reached without an isolated well. The
 comparator threshold is sized on the measured 0.50 mV per 0.1 dB at slow_hot.
+
+Comparator zero switches open at slow_cold
+------------------------------------------
+The first cut biased the comparator stages at 5 uA/um, so their trip points sat at 0.43 to
+0.47 V. With 1.08 V of gate drive and body effect the 0.3 um nmos zero switches were 100 to
+400 kohm, the forced sample left the hold node 130 mV from its trip point and the second stage
+never zeroed. The stages now run at 1.25 uA/um (0.36 V at slow_cold) with 1 um and 0.6 um
+switches.
+
+Comparator threshold fell after a win
+-------------------------------------
+The second-stage zero and the threshold trim closed about 12 ns into the 23 ns sample, and the
+hold node then settled through the detector's 5 kohm in what was left. The threshold read
+0.18 mV after a win against 0.40 mV after the forced sample. A fast discharge device now
+closes the second-stage zero with the sample, and only its release is delayed.
+
+Comparator bench marker met real values
+---------------------------------------
+The comparator bench marked a failed measure with -1, and better legitimately sits at
+-1e-7 V, so false late-decision errors appeared at slow_cold and fast_cold. The marker is now
+-10, and every measure is checked against it.
+
+Comparator off current read high
+--------------------------------
+The off-current window started 80 ns after en fell, while the supply was still settling, and
+read 0.1 to 0.25 uA. It now starts 280 ns after en falls and reads 15 to 21 nA.
+
+Random comparator threshold over its budget
+-------------------------------------------
+This one is still open. kT/C on the comparator's 0.49 pF hold node is about 0.1 mV rms at
+85 C, and the detector's output noise is about 96 uV rms at slow_hot
+(benches/blocks/env_detector_noise.sp, schematic, from .noise, so an estimate). Together they
+are about 0.08 dB at 3 sigma with the detector's 0.50 mV per 0.1 dB, against the 0.05 dB that
+the design review budgets. ngspice's devices are silent in transient, so the calibrate bench
+cannot show it. The model's seeded noise term will carry it when the model is built.

@@ -39,12 +39,12 @@ The limits are the specification's.
 | Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.959 | 0.966 | 0.965 | 0.953 |
 | Chosen code (best code from the full sweep) | 2 to 13 | 7 (8) | 4 (4) | 4 (4) | 12 (12) |
 | Largest bank switch drain voltage (V) | at most 1.5 | 1.37 | 1.22 | 1.23 | 1.46 |
-| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.008 | 0.054 | 0.046 | 0.008 |
+| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.008 | 0.053 | 0.046 | 0.008 |
 
 At tt the search held code 7, whose gain is 0.04 dB below code 8, because the peak is flat
 and the comparator's designed threshold keeps the held code on a near tie. Every fixed-code
 transient at the 8 ps step peaked on the same code as .ac. The calibrate bench takes about
-14 CPU minutes a corner (854 s at tt, 862 s at slow_hot, 867 s at slow_cold and 861 s at fast_cold), and the four corners run in parallel.
+12 CPU minutes a corner (729 s at tt, 734 s at slow_hot, 747 s at slow_cold and 736 s at fast_cold), and the four corners run in parallel.
 
 Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
 search, the controller's self-checking bench, reset test and flow, the layout with its
