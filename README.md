@@ -44,7 +44,7 @@ The limits are the specification's.
 At tt the search held code 7, whose gain is 0.04 dB below code 8, because the peak is flat
 and the comparator's designed threshold keeps the held code on a near tie. Every fixed-code
 transient at the 8 ps step peaked on the same code as .ac. The calibrate bench takes about
-12 CPU minutes a corner (729 s at tt, 734 s at slow_hot, 747 s at slow_cold and 736 s at fast_cold), and the four corners run in parallel.
+11 CPU minutes a corner in the last CI run (657 s at tt, 669 s at slow_hot, 688 s at slow_cold and 662 s at fast_cold), and the four corners run in parallel.
 
 Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
 search, the controller's self-checking bench, reset test and flow, the layout with its
