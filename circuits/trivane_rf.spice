@@ -11,7 +11,7 @@ xcore gate src out vbias vdd vss lna_core
 xbias iref en det_en vbias nbias vdd vss lna_bias
 
 * output tank
-* Rq sets the loaded Q near 5 and the gain near 23 dB at tt.
+* Rq sets the loaded Q near 5 and the gain near 24.5 dB at tt.
 xld out vdd coil l=3.3n
 xrq out vdd vss rppd w=2u l=4.5u
 

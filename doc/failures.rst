@@ -13,13 +13,14 @@ Core current 8 % high against its replica
 -----------------------------------------
 M1 had 20 fingers of 5 um while the replica was one 3.333 um finger, and the model's width
 dependence broke the 30:1 ratio (3.25 mA). M1 and M2 now use 30 fingers of 3.333 um, exactly
-the replica finger, and the core draws 2.99 mA at tt.
+the replica finger, and the core draws 2.99 mA at tt (benches/blocks/lna_ac.sp, schematic).
 
 Detector reference current 16 % low
 -----------------------------------
 A 1 um copy of the 3.333 um replica carried 24.7 uA instead of 30 uA because of the
 narrow-width effect, so nbias gave 4.2 uA. nbias now comes from an identical 100 uA copy of the
-replica and a 20:1 pmos mirror at L = 1 um (5.0 to 5.4 uA over the corners).
+replica and a 20:1 pmos mirror at L = 1 um (5.0 to 5.4 uA over the corners in
+benches/blocks/lna_nbias.sp, schematic).
 
 Bench loss resistor drew DC current
 -----------------------------------
@@ -43,23 +44,24 @@ Bank range too narrow
 The first unit gave a 22.6 fF step (about 20 MHz) and put 2.44 GHz on code 3.4 at the slow
 corners and 14.6 at fast_cold, because the MIM spread alone moves the tank by about 5 % and the
 step shrinks at bcs. The unit is now 37 fF of MIM (a 26.8 fF step at tt, about 25 MHz) with the
-fixed MIM centred on code 7 at tt.
+fixed MIM centred on code 7 at tt (benches/blocks/cap_bank_tune.sp, schematic).
 
 Slow MSB turn-off
 -----------------
 The 1 um pmos of the first driver inverter had to charge eight 51 kohm pull-ups into drains
 still at 0 V, and the inverted drive stalled near the second inverter's threshold for about
-8 ns at slow_hot. The first inverter's pmos is now 4 um.
+8 ns at slow_hot (benches/blocks/cap_bank_drain.sp, schematic). The first inverter's pmos is
+now 4 um.
 
 Detector settling over 40 ns
 ----------------------------
 With 5 uA into 0.5 pF, the single RC that kept the ripple under 0.1 mV settled in 40 to 46 ns.
-The sink is now 10 uA from two unit mirrors, with a two-section RC filter (25 to 35 ns).
+The sink is now 10 uA from two unit mirrors, with a two-section RC filter (25 to 35 ns in benches/blocks/env_detector_slope.sp, schematic).
 
 Detector slope below 0.65 mV per 0.1 dB
 ---------------------------------------
 A 4 um follower sat in moderate inversion and gave 0.47 mV per 0.1 dB. At 16 um it is in weak
-inversion and gives 0.50 to 0.58. With its bulk on vss the follower's gain is only 1/n, which
+inversion and gives 0.50 to 0.58 (benches/blocks/env_detector_slope.sp, schematic). With its bulk on vss the follower's gain is only 1/n, which
 caps the slope near 0.55, so the planned 0.65 cannot be reached without an isolated well. The
 comparator threshold is sized on the measured 0.50 mV per 0.1 dB at slow_hot.
 
@@ -69,13 +71,14 @@ The first cut biased the comparator stages at 5 uA/um, so their trip points sat 
 0.47 V. With 1.08 V of gate drive and body effect the 0.3 um nmos zero switches were 100 to
 400 kohm, the forced sample left the hold node 130 mV from its trip point and the second stage
 never zeroed. The stages now run at 1.25 uA/um (0.36 V at slow_cold) with 1 um and 0.6 um
-switches.
+switches (benches/blocks/sample_comparator_seq.sp, schematic).
 
 Comparator threshold fell after a win
 -------------------------------------
 The second-stage zero and the threshold trim closed about 12 ns into the 23 ns sample, and the
 hold node then settled through the detector's 5 kohm in what was left. The threshold read
-0.18 mV after a win against 0.40 mV after the forced sample. A fast discharge device now
+0.18 mV after a win against 0.40 mV after the forced sample
+(benches/blocks/sample_comparator_threshold.sp, schematic). A fast discharge device now
 closes the second-stage zero with the sample, and only its release is delayed.
 
 Comparator bench marker met real values
@@ -87,7 +90,8 @@ The comparator bench marked a failed measure with -1, and better legitimately si
 Comparator off current read high
 --------------------------------
 The off-current window started 80 ns after en fell, while the supply was still settling, and
-read 0.1 to 0.25 uA. It now starts 280 ns after en falls and reads 15 to 21 nA.
+read 0.1 to 0.25 uA. It now starts 280 ns after en falls and reads 15 to 21 nA
+(benches/blocks/sample_comparator_seq.sp, schematic).
 
 Random comparator threshold over its budget
 -------------------------------------------
