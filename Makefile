@@ -5,9 +5,17 @@ NGSPICE_SHARE := $(shell dirname $$(command -v ngspice))/../share/ngspice/script
 COSIM := build/cosim
 RTL := tb/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
 
-.PHONY: all cosim gmid calibrate stability signoff test clean
+.PHONY: all deps cosim gmid calibrate stability layout layout-png crossings signoff test clean
 
-all: cosim
+all: cosim layout
+
+# Python packages, installed once per machine
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # tune_ctrl as a d_cosim library, built as ngspice's vlnggen script does
 cosim: $(COSIM)/tune_ctrl.so
@@ -24,20 +32,35 @@ $(COSIM)/tune_ctrl.so: $(RTL)
 	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
 		$(COSIM)/obj/Vlng__ALL.a -pthread -lpthread -o $@
 
+# drawn blocks, from the kit's PCells
+layout: deps
+	mkdir -p build/gds
+	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
+	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
+
+# the layout pictures in doc/
+layout-png: layout
+	$(PYTHON) -m layout.png build/gds/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON) -m layout.png build/gds/cap_bank.gds doc/cap_bank_layout.png
+
 gmid:
 	$(PYTHON) -m trivane.gmid --corner all
 
 # the whole circuit at the typical corner, with its results table
-calibrate: cosim
+calibrate: deps cosim layout
 	signoff sim signoff/trivane.toml calibrate --corner tt
 
-stability:
+stability: deps layout
 	signoff sim signoff/trivane.toml stability --corner tt
 
-signoff: cosim
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: deps
+	$(PYTHON) -m trivane.crossings
+
+signoff: deps cosim layout
 	signoff run signoff/trivane.toml
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 clean:

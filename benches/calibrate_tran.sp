@@ -3,6 +3,7 @@
 .include cells.spice
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
+.include bank_probes.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -36,7 +37,7 @@ abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done c
 * trapezoidal at 8 ps: a coarser step warps the tank against the tone
 .option method=trap
 .tran 8p 2.12u 0 8p
-.save v(out) v(xrf.xcore.g1) v(xrf.det) v(done) v(b0) v(b1) v(b2) v(b3) v(en) v(better) v(arm) i(vdd) v(xrf.xbank.xunit0.drain) v(xrf.xbank.xunit1a.drain) v(xrf.xbank.xunit2a.drain) v(xrf.xbank.xunit3a.drain)
+.save v(out) v(xrf.xcore.g1) v(xrf.det) v(done) v(b0) v(b1) v(b2) v(b3) v(en) v(better) v(arm) v(force) i(vdd)
 
 .meas tran t_enable when v(en)='vdd/2' rise=1
 .meas tran t_done when v(done)='vdd/2' rise=1
@@ -46,11 +47,15 @@ abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done c
 .meas tran held_b3 find v(b3) at=2.02u
 .meas tran supply_current avg i(vdd) from=2.02u to=2.12u
 
-* largest bank switch drain, first unit of each bit
-.meas tran drain_max_b0 max v(xrf.xbank.xunit0.drain)
-.meas tran drain_max_b1 max v(xrf.xbank.xunit1a.drain)
-.meas tran drain_max_b2 max v(xrf.xbank.xunit2a.drain)
-.meas tran drain_max_b3 max v(xrf.xbank.xunit3a.drain)
+* largest tank swing; each unit's drain is measured in bank_probes.spice
+.meas tran out_max max v(out)
+
+* det residue of the forced sample: det over the ten tone periods before force falls, less det just before code 1
+* The window ends on the clock edge that launches force's fall, because the falling
+* switch gate itself kicks det by a few mV for about a nanosecond after it.
+.meas tran t_force_end when v(force)='vdd/2' fall=1
+.meas tran det_force_end avg v(xrf.det) from=295.902n to=300n
+.meas tran det_code0_settled avg v(xrf.det) from=319.262n to=323.36n
 
 * input gate bias, averaged over ten tone periods, when code 0 is sampled (cycle 5) and at the end
 .meas tran gate_at_cycle5 avg v(xrf.xcore.g1) from=270.902n to=275n

@@ -67,17 +67,31 @@ xnq better better_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xpqn better_n better vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up
 xnqn better_n better vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
 
+* Wake latch
+* Set while the comparator is off and cleared by force, so the zero switch is
+* closed from cmp_en rising to the end of the forced sample. The hold node then
+* tracks det while the detector wakes, and force no longer kicks det.
+xpwake_a wake_mid force vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of force and wake_n
+xpwake_b wake wake_n wake_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnwake_a wake force vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnwake_b wake wake_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xpwaken_a waken_mid en_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of en_n and wake
+xpwaken_b wake_n wake waken_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnwaken_a wake_n en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnwaken_b wake_n wake vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+
 * Sample gate
-* force alone closes the switch, so the forced sample also takes the low half
-* of cycle 4 and starts from a hold node that has floated since enable.
+* sample is force or wake, or clk and arm and better.
 xnforce sample_n force vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+xnwake sample_n wake vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
 xnclk_and sample_n clk stack1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
 xnarm_and stack1 arm stack2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
 xnbetter_and stack2 better vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series
-xpforce pullup force vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
-xpclk_or sample_n clk pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
-xparm_or sample_n arm pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
-xpbetter_or sample_n better pullup vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series
+xpforce pullup force vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
+xpwake pullup_wake wake pullup vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
+xpclk_or sample_n clk pullup_wake vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
+xparm_or sample_n arm pullup_wake vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
+xpbetter_or sample_n better pullup_wake vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
 xpsample sample sample_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives xzero1
 xnsample sample sample_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
 cwire_sample sample vss 2f ; estimated wire load
@@ -89,7 +103,7 @@ cwire_sample sample vss 2f ; estimated wire load
 xrdelay sample_n second_delay vss rppd w=0.5u l=96u ; 50 kohm
 xcdelay second_delay vss cap_cmim w=16.3u l=16.3u ; 0.4 pF, 14 ns release delay at tt
 xndelay second_delay sample vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties the delay at once when the sample starts
-xpzero second_zero second_delay vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the zero switches and the trim divider
+xpzero second_zero second_delay vdd_on vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; on the header, because the trim divider draws 10 uA while the zero is set and the wake latch holds it set while off
 xnzero second_zero second_delay vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
 
 .ends sample_comparator

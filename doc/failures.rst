@@ -101,3 +101,19 @@ This one is still open. kT/C on the comparator's 0.49 pF hold node is about 0.1 
 are about 0.08 dB at 3 sigma with the detector's 0.50 mV per 0.1 dB, against the 0.05 dB that
 the design review budgets. ngspice's devices are silent in transient, so the calibrate bench
 cannot show it. The model's seeded noise term will carry it when the model is built.
+
+Forced sample kicked det from a floating hold node
+--------------------------------------------------
+The comparator's hold node floated while the comparator was off, and force closed the zero
+switch onto it at 250 ns. det jumped by about 370 mV and was still 2.1 mV high when the sample
+ended at 300 ns, so code 0's held level was high. A wake latch in the comparator, set while
+cmp_en is low and cleared by force, now closes the zero switch from cmp_en rising until the
+forced sample ends. det settles for 100 ns before the sample ends (calibrate at tt, schematic,
+prints the residue as force_residue_mv).
+
+Wake latch left the trim divider drawing current
+------------------------------------------------
+With the zero held closed while the comparator was off, the second-stage zero driver kept the
+118 kohm trim divider on and the comparator drew 10 uA when off
+(benches/blocks/sample_comparator_seq.sp, tt, schematic). That driver now runs from the
+comparator's switched supply, and the off current is 13 nA again.

@@ -14,6 +14,7 @@ import numpy as np
 
 from . import rf
 from .ngspice import SimulationError, environment, finish, need, prepare_run_folder, start
+from .probes import drain_nodes
 from .spice_data import column, read_wrdata
 
 SOURCE_OHM = 50.0
@@ -22,6 +23,18 @@ T_ENABLE_EDGE = 20e-9
 CLOCK_FIRST_EDGE = 25e-9
 CLOCK_PERIOD = 50e-9
 RF_PERIOD = 1 / 2.44e9
+# force falls on the falling clock edge at 300 ns, behind the controller's and the bridge's delays
+FORCE_END_WINDOW = (300e-9, 305e-9)
+
+
+def write_bank_probes(run_folder, root):
+    """Save and measure every unit's switch drain under the names of the netlist simulated."""
+    nodes = drain_nodes((Path(run_folder) / "cells.spice").read_text(),
+                        (Path(root) / "circuits/cap_bank.spice").read_text())
+    lines = [".save " + " ".join(f"v({node})" for node in nodes)]
+    lines += [f".meas tran drain_max_{index} max v({node})" for index, node in enumerate(nodes)]
+    (Path(run_folder) / "bank_probes.spice").write_text("\n".join(lines) + "\n")
+    return len(nodes)
 
 
 def code_from_bits(bits, vdd):
@@ -70,6 +83,7 @@ def main():
     for name in ("header.spice", "cells.spice"):
         if not (run_folder / name).is_file():
             raise SimulationError(f"{run_folder / name} is missing")
+    units = write_bank_probes(run_folder, root)
     (run_folder / "source_temperature.spice").write_text(
         f".param source_dtemp={16.85 - temperature:.4f}\n")
 
@@ -92,7 +106,12 @@ def main():
     t_done = need(figures, "t_done", "calibrate_tran.log")
     held = code_from_bits([need(figures, f"held_b{bit}", "calibrate_tran.log") for bit in range(4)], vdd)
     idd_ma = -1e3 * need(figures, "supply_current", "calibrate_tran.log")
-    drain_max = max(value for name, value in figures.items() if name.startswith("drain_max_"))
+    drain_max = max(need(figures, f"drain_max_{index}", "calibrate_tran.log") for index in range(units))
+    t_force_end = need(figures, "t_force_end", "calibrate_tran.log")
+    if not FORCE_END_WINDOW[0] <= t_force_end <= FORCE_END_WINDOW[1]:
+        raise SimulationError(f"force fell at {t_force_end * 1e9:.2f} ns, outside 300 to 305 ns where the residue window assumes it")
+    residue_mv = 1e3 * (need(figures, "det_force_end", "calibrate_tran.log")
+                        - need(figures, "det_code0_settled", "calibrate_tran.log"))
     gate_error_mv = 1e3 * abs(need(figures, "gate_at_cycle5", "calibrate_tran.log")
                               - need(figures, "gate_final", "calibrate_tran.log"))
 
@@ -109,6 +128,8 @@ def main():
         "best_code": best,
         "code_offset_tran_ac": transient_peak - best,
         "switch_drain_max_v": drain_max,
+        "out_max_v": need(figures, "out_max", "calibrate_tran.log"),
+        "force_residue_mv": residue_mv,
         "gate_error_cycle5_mv": gate_error_mv,
         "cpu_s": children.ru_utime + children.ru_stime,
         "wall_s": time.time() - started,
