@@ -6,9 +6,17 @@
 * which reverse-biases its junction and lowers the off capacitance.
 .subckt cap_bank_unit out gate pullup vss
 xcap out drain cap_cmim w=4.9u l=4.9u ; 37 fF, gives a 27 fF step at tt and 24 fF at bcs
-xswitch drain gate vss vss sg13_lv_nmos w=10.5u l=0.13u as=3.57p ad=3.57p ps=21.68u pd=21.68u ; about 78 ohm on at slow_hot, branch Q 21
-xpullup drain pullup vss rppd w=0.5u l=100u ; 51 kohm, settles the drain in about 5 ns and keeps bank Q near 50
-cwire_drain drain vss 1f ; estimated wire load
+xswitch drain gate vss vss sg13_lv_nmos w=10.5u l=0.13u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u ; about 78 ohm on at slow_hot, branch Q 21; two fingers share the drain
+
+* pull-up, folded to fit the tile
+xpullup1 drain pull1 vss rppd w=0.5u l=12.5u ; eight make 51 kohm, which settles the drain in about 5 ns and keeps bank Q near 50
+xpullup2 pull1 pull2 vss rppd w=0.5u l=12.5u ; as above
+xpullup3 pull2 pull3 vss rppd w=0.5u l=12.5u ; as above
+xpullup4 pull3 pull4 vss rppd w=0.5u l=12.5u ; as above
+xpullup5 pull4 pull5 vss rppd w=0.5u l=12.5u ; as above
+xpullup6 pull5 pull6 vss rppd w=0.5u l=12.5u ; as above
+xpullup7 pull6 pull7 vss rppd w=0.5u l=12.5u ; as above
+xpullup8 pull7 pullup vss rppd w=0.5u l=12.5u ; as above
 .ends cap_bank_unit
 
 * Bit driver
@@ -50,6 +58,4 @@ xunit3e out gate3 pullup3 vss cap_bank_unit
 xunit3f out gate3 pullup3 vss cap_bank_unit
 xunit3g out gate3 pullup3 vss cap_bank_unit
 xunit3h out gate3 pullup3 vss cap_bank_unit
-
-cwire_bus out vss 10f ; estimated wire load
 .ends cap_bank

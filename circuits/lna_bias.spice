@@ -1,6 +1,12 @@
 * LNA bias, cascode replica of the core and the detector reference
 
 .subckt lna_bias iref en det_en vbias nbias vdd vss
+xloop iref en det_en vbias vbias nbias vdd vss lna_bias_loop
+.ends lna_bias
+
+* The replica gate is a port of its own so that a loop-gain bench can break the
+* replica loop at M1R's gate. lna_bias above ties it to vbias.
+.subckt lna_bias_loop iref en det_en vbias replica_gate nbias vdd vss
 
 * enable logic
 * Minimum-length devices with the pmos twice the nmos width, because these
@@ -27,7 +33,7 @@ xinv_off_p detoff deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * top drain, a wide-swing arrangement that needs only one VGS of headroom at
 * iref. It still works at 1.08 V and -40 C, and M1R then sees M1's own VDS.
 xm2r iref vdd midr vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
-xm1r midr vbias vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
+xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 
 * reference node filter
 * About 100 fF sets the dominant pole of the replica loop at the high-impedance
@@ -59,4 +65,4 @@ xdn_nb nbias detoff vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * estimated wire load
 cwire_vbias vbias vss 10f
 cwire_nbias nbias vss 20f
-.ends lna_bias
+.ends lna_bias_loop

@@ -27,8 +27,4 @@ xrb vbias g1 vss rppd w=0.5u l=15.25u
 * 2 pF keeps the M2 gate at AC ground through the supply wiring.
 xcdec vdd vss cap_cmim w=36.5u l=36.5u
 
-* estimated wire load
-cwire_g1 g1 vss 5f
-cwire_mid mid vss 5f
-cwire_out out vss 10f
 .ends lna_core

@@ -5,6 +5,8 @@ LU.b: every part of N+ active outside NWell lies within 20 um of a substrate tie
 a limit, along a parallel run above another limit.
 """
 
+import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,12 +119,26 @@ def measure(path):
     return top.name, counts
 
 
-def main(paths):
+def check_netlist(names, netlist_path):
+    """Each measured cell must be the one simulated: a .subckt of that name in the netlist."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    defined = {match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", path.read_text(),
+                                                               re.IGNORECASE | re.MULTILINE)}
+    missing = [name for name in names if name.lower() not in defined]
+    if missing:
+        raise RuleError(f"{path}: no subcircuit {', '.join(missing)}, so the layout measured is not the one simulated")
+
+
+def main(paths, netlist=None):
     if not paths:
         raise RuleError("usage: python3 -m layout.rules GDS [GDS ...]")
+    measured = [measure(path) for path in paths]
+    if netlist:
+        check_netlist([name for name, _ in measured], netlist)
     total = 0
-    for path in paths:
-        name, counts = measure(path)
+    for name, counts in measured:
         for key, value in counts.items():
             print(f"{name}_{key} = {value}")
         total += sum(counts.values())
@@ -132,7 +148,7 @@ def main(paths):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1:]))
+        sys.exit(main(sys.argv[1:], os.environ.get("SIGNOFF_NETLIST")))
     except RuleError as error:
         print(f"rules failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
 import make_rules_cases  # noqa: E402
 
-from layout.rules import RuleError, main, measure  # noqa: E402
+from layout.rules import RuleError, check_netlist, main, measure  # noqa: E402
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -57,3 +57,13 @@ def test_missing_or_garbled_gds_fails():
         measure(CASES / "rules_garbled.gds")
     with pytest.raises(RuleError, match="usage"):
         main([])
+
+
+def test_measured_cell_must_be_simulated(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lub_far a b\n.ends\n.SUBCKT m2_wide_close a\n.ends\n")
+    check_netlist(["lub_far", "m2_wide_close"], netlist)
+    with pytest.raises(RuleError, match="m1_wide_clear"):
+        check_netlist(["lub_far", "m1_wide_clear"], netlist)
+    with pytest.raises(RuleError, match="no such netlist"):
+        check_netlist(["lub_far"], tmp_path / "absent.spice")
