@@ -83,3 +83,89 @@ the design. The last column says what covers it today.
      - Units and the fixed MIM are sized on the effective step at bcs and wcs, with a branch Q of 20.
      - calibrate prints the chosen code at every corner, held between 2 and 13 by the row
        chosen_code_range.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed in the same way, and so were the plan's later
+sections on the model, mismatch, the drawn blocks and the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R11
+     - The bias replica (M1R's gate from M2R's drain through the transmission gate) is a two-pole
+       loop with its second pole at vbias, and nothing showed its phase margin.
+     - serious
+     - benches/bias_loop.sp breaks the loop at M1R's gate with the core's gate network as load and
+       prints the phase margin and unity-gain frequency.
+     - The row bias_loop_phase_margin (at least 60 degrees) at every corner, met on the schematic
+       with 76 to 86 degrees. The planted fault tests/faults/circuit_bias_filter_node.patch must
+       fail it.
+   * - R12
+     - No run drew mismatch, while the comparator's threshold is where matching matters.
+     - serious
+     - A threshold bench prints the threshold in dB of the tone for each fixed-seed sample.
+     - The row comparator_threshold, 20 samples at every corner, window 0.02 to 0.15 dB. Met at
+       tt, slow_hot and slow_cold (0.028 to 0.062 dB) when this table was written. The
+       model's use of it is pending with the model.
+   * - R13
+     - The forced sample started from a floating hold node and kicked det by 370 mV, leaving it
+       2.1 mV high when the sample ended.
+     - serious
+     - A wake latch closes the zero switch from cmp_en rising until the forced sample ends, so det
+       has settled for 100 ns when the sample ends.
+     - calibrate prints force_residue_mv, held within 0.5 mV by the row forced_sample_residue at
+       every corner. At tt it went from 2.42 mV to 0.013 mV (schematic).
+   * - R14
+     - A multi-bit code change spikes the tank, and only one unit per bit was watched.
+     - minor
+     - calibrate measures every unit's drain and prints the largest, and prints out's peak.
+     - switch_drain_voltage at every corner (1.36 V at tt on the schematic, out peak 1.38 V).
+   * - R15
+     - delta_max (0.966) and the largest drain (1.46 V) had thin margins before extraction.
+     - minor
+     - Both are read again on the extracted core and bank, and a miss changes the design.
+     - rollett_delta and switch_drain_voltage on the extracted pair in signoff/trivane.toml.
+   * - R16
+     - make calibrate stopped on a fresh machine without the Python packages.
+     - minor
+     - make deps installs requirements.txt, and calibrate, test, layout and signoff depend on it.
+     - CI from a clean clone with an empty HOME.
+   * - R17
+     - K and delta are written by hand while scikit-rf has them.
+     - minor
+     - Open. It goes with the model and datasheet work.
+     - Not done yet.
+   * - R18
+     - The model's comparator had no decision latch and never recorded a win.
+     - serious
+     - The model latches the decision on the rising clock edge.
+     - Pending with the model.
+   * - R19
+     - The first threshold bench would have cost minutes a sample.
+     - serious
+     - The threshold deck carries no RF tone and searches in one staircase run.
+     - The bench prints its CPU time; the model bench will reuse its figure.
+   * - R20
+     - bank_range would have been judged beside a core that was neither extracted nor loaded.
+     - serious
+     - signoff/lna_core.toml and signoff/cap_bank.toml each list both drawn blocks.
+     - bank_range and core_noise_figure on the extracted pair.
+   * - R21
+     - calibrate's probes inside the bank vanish once the bank is extracted.
+     - serious
+     - trivane/probes.py maps each unit's drain to xunitN.drain or xunitN_drain by reading the
+       netlist simulated, and fails when a unit is missing.
+     - tests/test_probes.py, and calibrate on the extracted bank.
+   * - R22
+     - A logic fault that keeps the best without arm could not be caught.
+     - serious
+     - The logic fault will cut the sweep short so code 15 is never applied.
+     - Pending with the controller bench.
