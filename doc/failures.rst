@@ -117,3 +117,34 @@ With the zero held closed while the comparator was off, the second-stage zero dr
 118 kohm trim divider on and the comparator drew 10 uA when off
 (benches/blocks/sample_comparator_seq.sp, tt, schematic). That driver now runs from the
 comparator's switched supply, and the off current is 13 nA again.
+
+Full-length source and drain straps in the core
+-----------------------------------------------
+The first core layout strapped every diffusion stripe to Metal2 along its whole length, so
+source and drain straps ran side by side 0.22 um apart. Extraction gave 39 fF from mid to out
+and 39 fF from mid to src, 151 fF of wiring in all. Each stripe now carries vias only over its
+own half of the finger (sources low, drains high), which brings both couplings to 12 fF and the
+wiring to 95 fF (benches/core.sp at tt, extracted: gain 24.19 to 24.08 dB, NF 2.104 to 2.099 dB).
+
+Small metal pads in the bank's via stacks
+-----------------------------------------
+The Metal1 to Metal3 and Metal3 to Metal5 stacks in the bank left their middle pads under the
+minimum metal area, and drc found 17 M2.d and 17 M4.d errors. The stacks now have 0.4 um
+square pads on Metal2 and Metal4.
+
+Ideal wire loads left in drawn schematics
+-----------------------------------------
+LVS refused cwire_bus and cwire_drain in the cap_bank schematic, because ideal elements cannot
+be matched. Once a block is drawn its extracted netlist carries the wiring, so the wire-load
+estimates of lna_core and cap_bank are gone.
+
+Bank drains named by position after extraction
+----------------------------------------------
+Magic named the drains of interchangeable units by position, and only xunit0_drain kept its
+name, so calibrate could not find the other fourteen. Each drain is now labelled on Metal3
+with its schematic name.
+
+Undrawn blocks missing from the bank bench
+------------------------------------------
+The bank bench stopped on an unknown subcircuit lna_bias, because signoff supplies only the
+cells a configuration lists. The bench includes the schematics of the blocks that are not drawn.

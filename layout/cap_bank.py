@@ -44,7 +44,7 @@ DRIVER_VDD = (-6.1, -4.9)
 INVERTER_PITCH = 2.4
 STRAP = (-3.0, -1.8)
 
-FIXED_MIM = (17 * PITCH + 1.5, 6.8)
+FIXED_MIM = (len(ORDER) * PITCH + 1.5, 6.8)
 FIXED_SIDE = 21.7
 
 
