@@ -52,30 +52,33 @@ extraction, and the four planted faults.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 with XSPICE, Verilator, the SG13G2
-PDK in `$PDK_ROOT/ihp-sg13g2` and Python 3 with numpy, scikit-rf and pytest
-(`python3 -m pip install -r requirements.txt`). `signoff` judges every figure against the
+The project needs the sign-off command `signoff`, ngspice 45 with XSPICE, Verilator, KLayout,
+Magic and Netgen, the SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` and Python 3. The Python packages
+(numpy, scikit-rf, pytest, gdstk and klayout) are installed by `make deps`, which every target
+that needs them runs first. `signoff` judges every figure against the
 specification's limits, and only a run whose last line is SIGNOFF PASS is signed off.
 
 Two commands do all the set-up and checking on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | builds tune_ctrl for d_cosim and runs the calibrated whole circuit at tt, printing its results table |
-| `make test` | runs the pytest suite of the Python measurements |
+| `make calibrate` | installs the Python packages, builds tune_ctrl for d_cosim and the two layouts, and runs the calibrated whole circuit at tt, printing its results table |
+| `make test` | installs the Python packages and runs the pytest suite of the Python measurements |
 
-CI (`.ci/run`) installs the packages, builds from source, runs `signoff run signoff/trivane.toml`
-and `make test`, and prints `signoff/pending`, the list of what is not met or not built yet.
+CI (`.ci/run`) installs the packages, builds from source (tune_ctrl and the layouts), runs
+`signoff run` on signoff/cap_bank.toml, signoff/lna_core.toml and signoff/trivane.toml, and
+`make test`, and prints `signoff/pending`, the list of what is not met or not built yet.
+`make layout-png` redraws the layout pictures in doc/.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice | M1 and M2 at 100 um, L = 0.13 um, 3 mA; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um (30 fingers), L = 0.13 um, 3 mA; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 5,120 um2 |
 | lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
-| cap_bank | circuits/cap_bank.spice | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches and driven pull-ups |
+| cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches and driven pull-ups; drawn, 9,274 um2 |
 | env_detector | circuits/env_detector.spice | 16 um source follower, 0.5 pF hold, 10 uA sink, two-section RC filter |
-| sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch |
+| sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
 | trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
 | tune_ctrl | rtl/tune_ctrl.sv | sweep controller in SystemVerilog, run in ngspice through d_cosim |
@@ -101,7 +104,8 @@ arm and force are launched on falling edges so they are steady through each high
 | circuits/ | one block a file, trivane_rf.spice and coil.spice |
 | benches/ | the calibrate and stability decks; benches/blocks/ holds each block's own testbenches |
 | rtl/, tb/ | tune_ctrl.sv and its one-vector d_cosim wrapper |
-| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate bench |
+| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate and threshold benches |
+| layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the own LU.b and wide-line measure, the layout pictures |
 | signoff/ | trivane.toml, the locked limits and pending |
 | doc/ | design review and design failures |
-| tests/ | pytest, with its inputs in tests/cases/ |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
