@@ -169,3 +169,47 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - serious
      - The logic fault will cut the sweep short so code 15 is never applied.
      - Pending with the controller bench.
+
+Comparator threshold window
+---------------------------
+
+The sweep keeps a new code only when its level beats the held one by more than the
+comparator's threshold T, so T sets how the search errs. We take the per-code gain steps at
+2.44 GHz that calibrate prints (schematic, CI-style run of signoff/trivane.toml) and run the
+sweep on them by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best code
+     - Steps into the peak (dB)
+     - First step past the peak (dB)
+     - Held with T = 0.15 dB, and its cost
+   * - tt
+     - 9
+     - 0.24, 0.25, 0.05
+     - -0.06
+     - 8, 0.05 dB
+   * - slow_hot
+     - 6
+     - 0.30, 0.13, 0.02
+     - -0.13
+     - 4, 0.15 dB
+   * - slow_cold
+     - 6
+     - 0.31, 0.15, 0.03
+     - -0.11
+     - 6, 0 dB
+   * - fast_cold
+     - 13
+     - 0.22, 0.18, 0.07
+     - -0.01
+     - 12, 0.07 dB
+
+The smallest step past a peak is -0.01 dB (fast_cold), so a threshold at or below that walks
+past the peak. With T = -0.02 dB the fast_cold sweep holds code 14. The window's lower edge,
+0.02 dB, keeps a margin above it. At the upper edge, 0.15 dB, stopping short costs at most
+0.15 dB at these corners, which leaves 0.35 dB of the 0.5 dB calibration limit for ripple on
+det and droop. With T = 0.3 dB slow_cold already loses 0.18 dB and fast_cold 0.25 dB. The
+printed gains carry two decimals, so each step is good to about 0.01 dB.

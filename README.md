@@ -21,34 +21,48 @@ once the best code is applied.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/trivane.toml` (the calibrate and stability
-benches) on the schematic netlists with estimated wire loads. Nothing is drawn or extracted
-yet, so no figure is extracted, and no figure comes from the model, which is not built yet.
+The whole-circuit figures below come from `signoff run signoff/trivane.toml` (calibrate,
+stability, bias_loop and threshold benches) in a CI-style run from a clean clone. They are
+schematic figures: the whole circuit still simulates the schematics of lna_core and cap_bank,
+which have dropped their estimated wire loads now that they are drawn, because calibrate on the
+extracted pair costs about 90 CPU minutes a corner (listed in signoff/pending). The extracted
+figures come from signoff/lna_core.toml and signoff/cap_bank.toml, whose benches hold the drawn
+core and bank as extracted netlists. No figure comes from the model, which is not built yet.
 The limits are the specification's.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Gain at 2.44 GHz (dB) | at least 11 | 24.49 | 23.77 | 24.65 | 25.16 |
-| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | 0.17 | 0.20 | 0.19 | 0.14 |
-| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | 2.05 | 2.50 | 1.68 | 1.60 |
-| Largest in-band S11 (dB) | at most -7 (stretch -10) | -19.0 | -15.6 | -16.4 | -14.2 |
-| Calibration error (dB) | at most 0.5 | 0.037 | 0 | 0 | 0 |
-| Calibration time (us) | at most 2 | 1.806 | 1.806 | 1.806 | 1.806 |
-| Supply current after calibration (mA) | at most 5, tt | 3.11 | | | |
-| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | 27.0 | 29.2 | 36.2 | 26.8 |
-| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.959 | 0.966 | 0.965 | 0.953 |
-| Chosen code (best code from the full sweep) | 2 to 13 | 7 (8) | 4 (4) | 4 (4) | 12 (12) |
-| Largest bank switch drain voltage (V) | at most 1.5 | 1.37 | 1.22 | 1.23 | 1.46 |
-| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.008 | 0.053 | 0.046 | 0.008 |
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz (dB) | at least 11 | 24.34 | 23.41 | 24.29 | 25.12 | schematic |
+| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | 0.23 | 0.14 | 0.16 | 0.16 | schematic |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | 2.04 | 2.50 | 1.68 | 1.60 | schematic |
+| Largest in-band S11 (dB) | at most -7 (stretch -10) | -18.5 | -16.1 | -17.0 | -13.8 | schematic |
+| Calibration error (dB) | at most 0.5 | 0.043 | 0.014 | 0.030 | 0 | schematic |
+| Calibration time (us) | at most 2 | 1.806 | 1.806 | 1.806 | 1.806 | schematic |
+| Supply current after calibration (mA) | at most 5, tt | 3.11 | | | | schematic |
+| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | 26.9 | 30.5 | 37.3 | 26.7 | schematic |
+| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.951 | 0.957 | 0.956 | 0.951 | schematic |
+| Chosen code (best code from the full sweep) | 2 to 13 | 8 (9) | 5 (6) | 5 (6) | 13 (13) | schematic |
+| Largest bank switch drain, all 15 units (V) | at most 1.5 | 1.36 | 1.24 | 1.26 | 1.49 | schematic |
+| Largest out voltage (V) | | 1.38 | 1.23 | 1.25 | 1.59 | schematic |
+| Forced-sample det residue (mV) | -0.5 to 0.5 | 0.013 | 0.068 | 0.035 | -0.012 | schematic |
+| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.004 | 0.059 | 0.039 | 0.012 | schematic |
+| Bias replica loop phase margin (degrees) | at least 60 | 79.8 | 79.4 | 76.0 | 86.4 | schematic |
+| Core NF, drawn core and bank (dB) | at most 4.5 | 2.10 | 2.60 | 1.74 | 1.62 | extracted |
+| Bank range margin, drawn pair (MHz) | at least 0 | 138.9 | 51.2 | 54.9 | 39.8 | extracted |
+| Own LU.b and wide-line violations, both layouts | 0 | 0 | | | | layout |
 
-At tt the search held code 7, whose gain is 0.04 dB below code 8, because the peak is flat
-and the comparator's designed threshold keeps the held code on a near tie. Every fixed-code
-transient at the 8 ps step peaked on the same code as .ac. The calibrate bench takes about
-11 CPU minutes a corner in the last CI run (657 s at tt, 669 s at slow_hot, 688 s at slow_cold and 662 s at fast_cold), and the four corners run in parallel.
+The comparator threshold over 20 fixed-seed samples at tt reads 0.028 to 0.052 dB (mean
+0.043) against its window of 0.02 to 0.15 dB, at about 20 CPU seconds a sample. At fast_cold
+19 samples read 0.024 to 0.063 dB and one stops on a time-step failure, so that row is pending. The
+held code is one below the best on a flat peak at tt and the slow corners, 0.04 dB or less
+down, because the designed threshold keeps the held code on a near tie. The largest switch
+drain at fast_cold, 1.49 V against 1.5 V, is the thinnest margin. The calibrate bench takes
+about 10 CPU minutes a corner, and the four corners run in parallel.
 
 Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
-search, the controller's self-checking bench, reset test and flow, the layout with its
-extraction, and the four planted faults.
+search, the controller's self-checking bench, reset test and flow, the whole circuit on the
+extracted pair, the two planted faults that come with the model and the logic, and the
+comparator's random threshold budget.
 
 ## Getting started
 
