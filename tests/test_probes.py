@@ -5,7 +5,7 @@ from trivane.probes import drain_nodes, unit_names
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 SCHEMATIC = (CASES / "probe_bank_schematic.spice").read_text()
-EXTRACTED = (CASES / "probe_bank_extracted.spice").read_text()
+EXTRACTED = (CASES / "probe_bank_flat.spice").read_text()
 
 
 def test_units_in_schematic_order_with_continuation_lines():
