@@ -52,7 +52,7 @@ The limits are the specification's.
 | Own LU.b and wide-line violations, both layouts | 0 | 0 | | | | layout |
 
 The comparator threshold over 20 fixed-seed samples at tt reads 0.028 to 0.052 dB (mean
-0.043) against its window of 0.02 to 0.15 dB, at about 20 CPU seconds a sample. At fast_cold
+0.043) against its window of 0.02 to 0.15 dB, at about 26 CPU seconds a sample. At fast_cold
 19 samples read 0.024 to 0.063 dB and one stops on a time-step failure, so that row is pending. The
 held code is one below the best on a flat peak at tt and the slow corners, 0.04 dB or less
 down, because the designed threshold keeps the held code on a near tie. The largest switch
