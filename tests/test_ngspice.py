@@ -1,7 +1,7 @@
 import pytest
 
 from trivane.calibrate import code_from_bits
-from trivane.ngspice import SimulationError, need, parse_log
+from trivane.ngspice import SimulationError, need, need_files, parse_log, run_bench
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -32,3 +32,22 @@ def test_code_from_bits_order():
     assert code_from_bits([0.0, 0.0, 0.0, 1.2], 1.2) == 8
     assert code_from_bits([1.2, 0.0, 1.2, 1.2], 1.2) == 13
     assert code_from_bits([0.59, 0.61, 0.0, 0.0], 1.2) == 2
+
+
+def test_missing_run_folder_file_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    need_files(tmp_path, "header.spice")
+    with pytest.raises(SimulationError, match="cells.spice"):
+        need_files(tmp_path, "header.spice", "cells.spice")
+
+
+def test_bench_failure_exits_one_with_its_reason(capsys):
+    def broken():
+        raise SimulationError("no figure t_done was printed")
+    with pytest.raises(SystemExit) as stop:
+        run_bench(broken, "calibrate")
+    assert stop.value.code == 1
+    assert "calibrate failed: no figure t_done" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        run_bench(lambda: 0, "calibrate")
+    assert stop.value.code == 0

@@ -6,14 +6,14 @@ and exits non-zero when any simulation or measure fails.
 
 import os
 import resource
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import rf
-from .ngspice import SimulationError, environment, finish, need, prepare_run_folder, start
+from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
+                      run_bench, start)
 from .probes import drain_nodes
 from .spice_data import column, read_wrdata
 
@@ -80,9 +80,7 @@ def main():
     if link.exists() or link.is_symlink():
         link.unlink()
     link.symlink_to(library)
-    for name in ("header.spice", "cells.spice"):
-        if not (run_folder / name).is_file():
-            raise SimulationError(f"{run_folder / name} is missing")
+    need_files(run_folder, "header.spice", "cells.spice")
     units = write_bank_probes(run_folder, root)
     (run_folder / "source_temperature.spice").write_text(
         f".param source_dtemp={16.85 - temperature:.4f}\n")
@@ -138,14 +136,9 @@ def main():
     for code in range(CODES):
         row = codes[code]
         print(f"{code:4d}  {row['gain_db']:7.2f}  {row['ripple_db']:9.2f}  {row['s11_db']:6.2f}")
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"calibrate failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "calibrate")

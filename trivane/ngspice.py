@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 KIT_OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -84,3 +85,24 @@ def need(figures, name, where="log"):
     if name not in figures:
         raise SimulationError(f"{where}: no figure {name} was printed")
     return figures[name]
+
+
+def need_files(run_folder, *names):
+    """Files that signoff writes into a command bench's run folder."""
+    for name in names:
+        if not (Path(run_folder) / name).is_file():
+            raise SimulationError(f"{Path(run_folder) / name} is missing")
+
+
+def print_figures(report):
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(main, name):
+    """Run a command bench's main, exiting 1 with its reason when a simulation or a measure fails."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,10 +5,10 @@ with the tone at that swing, and the staircase through the detector and comparat
 """
 
 import resource
-import sys
 from pathlib import Path
 
-from .ngspice import SimulationError, environment, finish, need, prepare_run_folder, start
+from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
+                      run_bench, start)
 
 TONE_STEP_DB = 0.1
 FIRST_STAIR_CODE = 2
@@ -66,9 +66,7 @@ def main():
     run_folder = Path(env["SIGNOFF_DIR"])
     benches = root / "benches"
     prepare_run_folder(run_folder, root)
-    for name in ("header.spice", "cells.spice"):
-        if not (run_folder / name).is_file():
-            raise SimulationError(f"{run_folder / name} is missing")
+    need_files(run_folder, "header.spice", "cells.spice")
 
     # tank swing at the best code
     level = finish(start(benches / "threshold_level.sp", run_folder, "threshold_level.log"))
@@ -112,14 +110,9 @@ def main():
         "threshold_db": threshold_mv / slope,
         "cpu_s": children.ru_utime + children.ru_stime,
     }
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"threshold failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "threshold")
