@@ -5,7 +5,7 @@ NGSPICE_SHARE := $(shell dirname $$(command -v ngspice))/../share/ngspice/script
 COSIM := build/cosim
 RTL := tb/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
 
-.PHONY: all deps cosim gmid calibrate stability layout layout-png signoff test clean
+.PHONY: all deps cosim gmid calibrate stability layout layout-png crossings signoff test clean
 
 all: cosim layout
 
@@ -52,6 +52,10 @@ calibrate: deps cosim layout
 
 stability: deps layout
 	signoff sim signoff/trivane.toml stability --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: deps
+	$(PYTHON) -m trivane.crossings
 
 signoff: deps cosim layout
 	signoff run signoff/trivane.toml

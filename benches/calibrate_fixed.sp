@@ -26,7 +26,7 @@ vb3 b3 0 0
 
 xrf rfin out iref en low low b0 b1 b2 b3 low low low better vdd 0 trivane_rf
 
-.option method=trap
+.option method=trap klu
 .save v(out)
 .csparam vdd_level={vdd}
 

@@ -1,6 +1,7 @@
 * Trivane two-port stability over every bank code, 0.1 to 10 GHz
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
+.option klu
 
 * supply and reference
 vdd vdd 0 {vdd}

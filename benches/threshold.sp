@@ -2,7 +2,8 @@
 .include header.spice
 .include cells.spice
 .include threshold_stair.spice
-.option method=trap
+* KLU and a tenfold tighter reltol: the enable and bias nodes stopped on a 1e-22 s step at clock edges in some mismatch samples
+.option method=trap klu reltol=1e-4
 
 * The detector is driven at its input by a DC staircase with no tone, so the
 * time step follows the 100 ps edges. det then reaches the comparator through
@@ -65,8 +66,11 @@ cwire_det det 0 5f
 xcmp det arm force clk cmp_en better nbias vdd 0 sample_comparator
 
 * run ends about 15 ns after the first win on the staircase
-* The watch is a sensing source with an RC behind it, so better is not loaded.
-bwatch watch_raw 0 v=v(better)*(time > 455n ? 1 : 0)
+* The watch is a sensing source with an RC behind it, so better is not loaded. It counts
+* better only while clk and arm are both high, just after a decision edge, because the latch
+* also decides on the edges between, where the controller ignores it, and a step right at the
+* threshold can flip there.
+bwatch watch_raw 0 v=v(better)*(v(arm) > 0.5*vdd ? 1 : 0)*(v(clk) > 0.5*vdd ? 1 : 0)*(time > 455n ? 1 : 0)
 rwatch watch_raw watch 1k
 cwatch watch 0 10p
 

@@ -3,6 +3,7 @@
 .include cells.spice
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
+.option klu
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .include threshold_tone.spice
-.option method=trap
+.option method=trap klu
 
 * supply and the detector's own bias
 vdd vdd 0 {vdd}

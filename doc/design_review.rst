@@ -21,7 +21,9 @@ the design. The last column says what covers it today.
      - serious
      - The calibrate transient holds the step at 8 ps. Once a corner, fixed-code transients about the
        .ac peak must peak on the same code.
-     - calibrate prints code_offset_tran_ac, held to 0 by the row tran_ac_code_offset at every corner.
+     - calibrate prints code_offset_tran_ac, held to 0 by the row tran_ac_code_offset at every corner,
+       and the shift between the two peaks placed between codes, held within a quarter of a code
+       by the row tran_ac_peak_shift.
    * - R2
      - With the coil alone the loaded Q is near 9 and the gain about 30 dB, so the tone swings out by
        0.4 V and the off switch drains pass 1.5 V at fast_cold.
@@ -112,9 +114,10 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - No run drew mismatch, while the comparator's threshold is where matching matters.
      - serious
      - A threshold bench prints the threshold in dB of the tone for each fixed-seed sample.
-     - The row comparator_threshold, 20 samples at every corner, window 0.02 to 0.15 dB. Met at
-       tt, slow_hot and slow_cold (0.028 to 0.062 dB) when this table was written. The
-       model's use of it is pending with the model.
+     - The row comparator_threshold, 20 samples at every corner, window 0.02 to 0.15 dB, met on
+       the extracted pair with 0.028 to 0.080 dB. The row comparator_threshold_hot_low_supply
+       repeats it at fast_cold with 85 C and 1.08 V, where the crossings put the detector's
+       slope lowest. The model's use of it is pending with the model.
    * - R13
      - The forced sample started from a floating hold node and kicked det by 370 mV, leaving it
        2.1 mV high when the sample ended.
@@ -132,7 +135,9 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - delta_max (0.966) and the largest drain (1.46 V) had thin margins before extraction.
      - minor
      - Both are read again on the extracted core and bank, and a miss changes the design.
-     - rollett_delta and switch_drain_voltage on the extracted pair in signoff/trivane.toml.
+     - rollett_delta and switch_drain_voltage on the extracted pair in signoff/trivane.toml. The
+       largest drain is 1.493 V at fast_cold (1.494 V on the schematic) and delta_max 0.962 at
+       slow_hot (0.957), so extraction ate neither margin and the design stands.
    * - R16
      - make calibrate stopped on a fresh machine without the Python packages.
      - minor
@@ -163,7 +168,7 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - serious
      - trivane/probes.py maps each unit's drain to xunitN.drain or xunitN_drain by reading the
        netlist simulated, and fails when a unit is missing.
-     - tests/test_probes.py, and calibrate on the extracted bank.
+     - tests/test_probes.py, and calibrate on the extracted bank at every corner.
    * - R22
      - A logic fault that keeps the best without arm could not be caught.
      - serious

@@ -148,3 +148,50 @@ Undrawn blocks missing from the bank bench
 ------------------------------------------
 The bank bench stopped on an unknown subcircuit lna_bias, because signoff supplies only the
 cells a configuration lists. The bench includes the schematics of the blocks that are not drawn.
+
+Extracted bank too slow for the calibrate transient
+---------------------------------------------------
+With the extracted core and bank inside the whole circuit, the calibrate transient reached only
+1.03 us of 2.12 us in 40 CPU minutes at tt. A 30 ns run of the same deck with `.option acct`
+showed the cause: with ngspice's default Sparse 1.3 solver the extracted bank's 1,755 coupling
+capacitors raised the matrix fill-in from 2,044 to 23,464 non-zeros, and factoring took 39 of
+the 54 seconds. The transient decks now select KLU, which keeps the fill-in at 4,091 and ran
+the same 30 ns in 9.6 s against 6.4 s with the bank's schematic. The noise analysis in
+calibrate_ac.sp stays on Sparse 1.3, because ngspice has no noise analysis with KLU.
+
+Threshold transient stopped at fast_cold
+----------------------------------------
+Sample 20 of the threshold bench at fast_cold stopped on 'timestep too small' at 200 ns, at
+the clock edge after cmp_en rose, first at node iref and, with 0.5 pF added at the pin, at the
+enable inverter's output. Tighter reltol (1e-4) and the KLU solver each ran it through with the
+same decisions. The threshold decks now use KLU like the calibrate decks, and all 20 samples
+at fast_cold run. At fast_cold with 85 C and 1.08 V, sample 17 then stopped the same way at
+50 ns, at the bias block's detector enable node. The staircase deck now also runs at a reltol
+of 1e-4, which ran that sample through for about one more CPU second.
+
+Transient and .ac peaks a code apart on a flat top
+--------------------------------------------------
+With the extracted pair at fast_cold, calibrate's fixed-code transients peaked on code 11 and
+.ac on code 12, so code_offset_tran_ac read -1. The two codes were 0.01 dB apart in .ac and
+0.0005 dB apart in the transient, less than the 8 ps step's own warp of about 0.13 of a code.
+Parabolas through the three codes about each maximum put the .ac peak at 11.61 and the
+transient's at 11.49, a shift of -0.12 codes. calibrate now places both peaks this way, reports
+their difference rounded to a code as code_offset_tran_ac, and prints the shift itself as
+peak_shift_codes, which the row tran_ac_peak_shift holds within a quarter of a code.
+
+Block benches probing the bias loop's old node names
+----------------------------------------------------
+Once lna_bias moved its replica into the inner subcircuit xloop, benches/blocks/lna_ac.sp and
+lna_nbias.sp still probed xbias.midr, xbias.xmn, xbias.xm1r and xbias.xmc, and stopped on an
+ngspice error at every corner (found by the crossings runs). The probes now name
+xbias.xloop.
+
+Threshold staircase stopped by a decision between arm cycles
+------------------------------------------------------------
+At slow_hot, sample 17 of the threshold bench reported its threshold above the staircase. The
+step for code 6 sat right at the threshold. The latch lost it at its decision edge (850 ns) and
+won it at the next edge (900 ns), where arm is low and the controller ignores better. The
+watch that ends the run counted that edge, so the run stopped before code 7's decision.
+Counting better only while arm is high was not enough, because better stays high from the
+unarmed edge into the next arm cycle (sample 2 at fast_cold with 85 C and 1.08 V). The watch
+now counts better only while clk and arm are both high, just after a decision edge.

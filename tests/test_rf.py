@@ -86,3 +86,26 @@ def test_missing_and_garbled_tables_fail():
     table = read_wrdata(CASES / "ac_gain.txt")
     with pytest.raises(DataError):
         column(table, "v(nothing)")
+
+
+def test_peak_position_of_a_parabola():
+    levels = [-(code - 5.3) ** 2 for code in range(10)]
+    assert rf.peak_position(levels) == pytest.approx(5.3, abs=1e-9)
+    assert rf.peak_position(levels[::-1]) == pytest.approx(3.7, abs=1e-9)
+
+
+def test_peak_position_near_a_tie():
+    assert rf.peak_position([24.80, 24.86, 24.87, 24.79, 24.64]) == pytest.approx(1.611, abs=1e-3)
+    assert rf.peak_position([24.64, 24.79, 24.87, 24.86, 24.80]) == pytest.approx(2.389, abs=1e-3)
+
+
+def test_peak_position_at_an_end():
+    assert rf.peak_position([3.0, 2.0, 1.0]) == 0.0
+    assert rf.peak_position([1.0, 2.0, 3.0]) == 2.0
+
+
+def test_peak_position_refuses_bad_input():
+    with pytest.raises(ValueError):
+        rf.peak_position([1.0, 2.0])
+    with pytest.raises(ValueError):
+        rf.peak_position([1.0, float("nan"), 0.5])

@@ -97,7 +97,12 @@ def main():
     (run_folder / "fixed_codes.spice").write_text(f".csparam code_first={first}\n.csparam code_last={last}\n")
     fixed = finish(start(benches / "calibrate_fixed.sp", run_folder, "calibrate_fixed.log"))
     swings = [need(fixed, f"fixed_swing_code{code}", "calibrate_fixed.log") for code in range(first, last + 1)]
-    transient_peak = first + int(np.argmax(swings))
+
+    # Two codes on a flat peak can differ by less than the 8 ps step's own warp, so both
+    # peaks are placed between codes and the offset is their difference to the nearest code.
+    ac_peak = rf.peak_position([codes[code]["gain_db"] for code in range(CODES)])
+    transient_peak = first + rf.peak_position(20 * np.log10(swings))
+    peak_shift = transient_peak - ac_peak
 
     figures = finish(transient)
     t_enable = need(figures, "t_enable", "calibrate_tran.log")
@@ -124,7 +129,8 @@ def main():
         "idd_ma": idd_ma,
         "code": held,
         "best_code": best,
-        "code_offset_tran_ac": transient_peak - best,
+        "code_offset_tran_ac": int(round(peak_shift)),
+        "peak_shift_codes": peak_shift,
         "switch_drain_max_v": drain_max,
         "out_max_v": need(figures, "out_max", "calibrate_tran.log"),
         "force_residue_mv": residue_mv,

@@ -67,3 +67,22 @@ def best_code(gains_db):
         raise ValueError("gains must be a non-empty list of finite numbers")
     code = int(np.argmax(gains))
     return code, float(gains[code])
+
+
+def peak_position(levels_db):
+    """Fractional index of the peak, from a parabola through the largest level and its neighbours.
+
+    A peak on either end of the list cannot be bracketed, so the end itself is returned.
+    """
+    levels = np.asarray(levels_db, dtype=float)
+    if levels.ndim != 1 or levels.size < 3 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels must be a list of at least three finite numbers")
+    index = int(np.argmax(levels))
+    if index in (0, levels.size - 1):
+        return float(index)
+    below, peak, above = levels[index - 1:index + 2]
+    curvature = below - 2 * peak + above
+    if curvature == 0:
+        return float(index)
+    return index + 0.5 * (below - above) / curvature
+

@@ -55,7 +55,7 @@ let idd_ma = -1000*i(vdd)
 let core_ma = 1000*@n.xcore.xm1.nsg13_lv_nmos[ids]
 let vbias_v = v(vbias)
 let vmid_v = v(xcore.mid)
-let vmidr_v = v(xbias.midr)
+let vmidr_v = v(xbias.xloop.midr)
 print idd_ma core_ma vbias_v vmid_v vmidr_v
 
 * gain, match and output capacitance

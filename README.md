@@ -21,48 +21,62 @@ once the best code is applied.
 
 ## Results
 
-The whole-circuit figures below come from `signoff run signoff/trivane.toml` (calibrate,
-stability, bias_loop and threshold benches) in a CI-style run from a clean clone. They are
-schematic figures: the whole circuit still simulates the schematics of lna_core and cap_bank,
-which have dropped their estimated wire loads now that they are drawn, because calibrate on the
-extracted pair costs about 90 CPU minutes a corner (listed in signoff/pending). The extracted
-figures come from signoff/lna_core.toml and signoff/cap_bank.toml, whose benches hold the drawn
-core and bank as extracted netlists. No figure comes from the model, which is not built yet.
-The limits are the specification's.
+The whole circuit now simulates the extracted netlists of the drawn lna_core and cap_bank, with
+lna_bias, env_detector and sample_comparator from their schematics. The extracted figures below
+come from `signoff sim signoff/trivane.toml BENCH --corner CORNER` runs of the calibrate,
+stability, bias_loop and threshold benches on this version, and CI's `signoff run` repeats them.
+The schematic figures come from the last CI-style run before the layouts went in, when both
+blocks were still simulated from their schematics without wire loads. The core NF and bank
+range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. No figure comes from the
+model, which is not built yet. The limits are the specification's.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
+| Row | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| Gain at 2.44 GHz (dB) | at least 11 | 24.34 | 23.41 | 24.29 | 25.12 | schematic |
-| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | 0.23 | 0.14 | 0.16 | 0.16 | schematic |
-| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | 2.04 | 2.50 | 1.68 | 1.60 | schematic |
-| Largest in-band S11 (dB) | at most -7 (stretch -10) | -18.5 | -16.1 | -17.0 | -13.8 | schematic |
-| Calibration error (dB) | at most 0.5 | 0.043 | 0.014 | 0.030 | 0 | schematic |
-| Calibration time (us) | at most 2 | 1.806 | 1.806 | 1.806 | 1.806 | schematic |
-| Supply current after calibration (mA) | at most 5, tt | 3.11 | | | | schematic |
-| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | 26.9 | 30.5 | 37.3 | 26.7 | schematic |
-| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.951 | 0.957 | 0.956 | 0.951 | schematic |
-| Chosen code (best code from the full sweep) | 2 to 13 | 8 (9) | 5 (6) | 5 (6) | 13 (13) | schematic |
-| Largest bank switch drain, all 15 units (V) | at most 1.5 | 1.36 | 1.24 | 1.26 | 1.49 | schematic |
-| Largest out voltage (V) | | 1.38 | 1.23 | 1.25 | 1.59 | schematic |
-| Forced-sample det residue (mV) | -0.5 to 0.5 | 0.013 | 0.068 | 0.035 | -0.012 | schematic |
-| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.004 | 0.059 | 0.039 | 0.012 | schematic |
-| Bias replica loop phase margin (degrees) | at least 60 | 79.8 | 79.4 | 76.0 | 86.4 | schematic |
-| Core NF, drawn core and bank (dB) | at most 4.5 | 2.10 | 2.60 | 1.74 | 1.62 | extracted |
-| Bank range margin, drawn pair (MHz) | at least 0 | 138.9 | 51.2 | 54.9 | 39.8 | extracted |
-| Own LU.b and wide-line violations, both layouts | 0 | 0 | | | | layout |
+| Gain at 2.44 GHz (dB) | at least 11 | extracted | 23.98 | 23.07 | 24.06 | 24.86 |
+| | | schematic | 24.34 | 23.41 | 24.29 | 25.12 |
+| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | extracted | 0.18 | 0.11 | 0.29 | 0.12 |
+| | | schematic | 0.23 | 0.14 | 0.16 | 0.16 |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
+| | | schematic | 2.04 | 2.50 | 1.68 | 1.60 |
+| Largest in-band S11 (dB) | at most -7 (stretch -10) | extracted | -16.7 | -12.0 | -12.8 | -17.6 |
+| | | schematic | -18.5 | -16.1 | -17.0 | -13.8 |
+| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | extracted | 21.6 | 24.5 | 28.8 | 21.1 |
+| | | schematic | 26.9 | 30.5 | 37.3 | 26.7 |
+| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | extracted | 0.956 | 0.962 | 0.961 | 0.953 |
+| | | schematic | 0.951 | 0.957 | 0.956 | 0.951 |
+| Largest bank switch drain, all 15 units (V) | at most 1.5 | extracted | 1.35 | 1.21 | 1.22 | 1.49 |
+| | | schematic | 1.36 | 1.24 | 1.26 | 1.49 |
+| Calibration error (dB) | at most 0.5 | extracted | 0.045 | 0.041 | 0 | 0.009 |
+| Calibration time (us) | at most 2 | extracted | 1.806 | 1.806 | 1.806 | 1.806 |
+| Supply current after calibration (mA) | at most 5, tt | extracted | 3.10 | | | |
+| Chosen code (best code from the full sweep) | 2 to 13 | extracted | 6 (7) | 3 (4) | 4 (4) | 11 (12) |
+| Largest out voltage (V) | | extracted | 1.38 | 1.23 | 1.24 | 1.55 |
+| Transient peak less .ac peak (codes) | -0.25 to 0.25 | extracted | -0.17 | -0.07 | -0.07 | -0.12 |
+| Forced-sample det residue (mV) | -0.5 to 0.5 | extracted | 0.013 | 0.066 | 0.033 | -0.012 |
+| Gate bias error when code 0 is sampled (mV) | at most 1 | extracted | 0.012 | 0.063 | 0.051 | 0.015 |
+| Bias replica loop phase margin (degrees) | at least 60 | extracted core | 79.7 | 79.3 | 75.9 | 86.4 |
+| Comparator threshold, 20 samples, least to largest (dB) | 0.02 to 0.15 | extracted pair | 0.028 to 0.072 | 0.038 to 0.080 | 0.038 to 0.062 | 0.043 to 0.065 |
+| Core NF, drawn core and bank (dB) | at most 4.5 | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
+| Bank range margin, drawn pair (MHz) | at least 0 | extracted | 138.9 | 51.2 | 54.9 | 39.8 |
+| Own LU.b and wide-line violations, both layouts | 0 | layout | 0 | | | |
 
-The comparator threshold over 20 fixed-seed samples at tt reads 0.028 to 0.052 dB (mean
-0.043) against its window of 0.02 to 0.15 dB, at about 26 CPU seconds a sample. At fast_cold
-19 samples read 0.024 to 0.063 dB and one stops on a time-step failure, so that row is pending. The
-held code is one below the best on a flat peak at tt and the slow corners, 0.04 dB or less
-down, because the designed threshold keeps the held code on a near tie. The largest switch
-drain at fast_cold, 1.49 V against 1.5 V, is the thinnest margin. The calibrate bench takes
-about 10 CPU minutes a corner, and the four corners run in parallel.
+The transient peak shift was worked out from the same runs' logs with the function that
+calibrate now uses. The comparator threshold means over the 20 samples are 0.046, 0.054, 0.057
+and 0.046 dB, at 19 to 40 CPU seconds a sample under the load of four parallel runs and 25 s
+alone. With 85 C and 1.08 V at fast_cold, where the crossings put the detector's slope lowest,
+the row comparator_threshold_hot_low_supply holds the same 20 samples in the window. The held code is one below the best on a flat peak,
+0.045 dB or less down, because the designed threshold keeps the held code on a near tie.
+Extraction moved the tank down by about two codes and took 2 to 5 dB of S11 margin at the
+slow corners, while the largest switch drain at fast_cold (1.493 V against 1.5 V) and the
+largest delta (0.962) kept the margins they had on the schematic. The calibrate bench takes 18
+to 21 CPU minutes a corner on the extracted pair, and the four corners run in parallel.
+
+doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
+crossings` outside CI.
 
 Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
-search, the controller's self-checking bench, reset test and flow, the whole circuit on the
-extracted pair, the two planted faults that come with the model and the logic, and the
-comparator's random threshold budget.
+search, the controller's self-checking bench, reset test and flow, the two planted faults that
+come with the model and the logic, and the comparator's random threshold budget.
 
 ## Getting started
 
