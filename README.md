@@ -23,8 +23,9 @@ once the best code is applied.
 
 The whole circuit now simulates the extracted netlists of the drawn lna_core and cap_bank, with
 lna_bias, env_detector and sample_comparator from their schematics. The extracted figures below
-come from `signoff sim signoff/trivane.toml BENCH --corner CORNER` runs of the calibrate,
-stability, bias_loop and threshold benches on this version, and CI's `signoff run` repeats them.
+come from CI's `signoff run signoff/trivane.toml` on a clean clone of this version (1,382 s
+wall on 8 cores, trivane.toml SIGNOFF OPEN with every failure pending, lna_core.toml and
+cap_bank.toml SIGNOFF PASS).
 The schematic figures come from the last CI-style run before the layouts went in, when both
 blocks were still simulated from their schematics without wire loads. The core NF and bank
 range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. No figure comes from the
@@ -51,25 +52,24 @@ model, which is not built yet. The limits are the specification's.
 | Supply current after calibration (mA) | at most 5, tt | extracted | 3.10 | | | |
 | Chosen code (best code from the full sweep) | 2 to 13 | extracted | 6 (7) | 3 (4) | 4 (4) | 11 (12) |
 | Largest out voltage (V) | | extracted | 1.38 | 1.23 | 1.24 | 1.55 |
-| Transient peak less .ac peak (codes) | -0.25 to 0.25 | extracted | -0.17 | -0.07 | -0.07 | -0.12 |
+| Transient peak less .ac peak (codes) | -0.25 to 0.25 | extracted | -0.19 | -0.08 | -0.08 | -0.11 |
 | Forced-sample det residue (mV) | -0.5 to 0.5 | extracted | 0.013 | 0.066 | 0.033 | -0.012 |
 | Gate bias error when code 0 is sampled (mV) | at most 1 | extracted | 0.012 | 0.063 | 0.051 | 0.015 |
 | Bias replica loop phase margin (degrees) | at least 60 | extracted core | 79.7 | 79.3 | 75.9 | 86.4 |
-| Comparator threshold, 20 samples, least to largest (dB) | 0.02 to 0.15 | extracted pair | 0.028 to 0.072 | 0.038 to 0.080 | 0.038 to 0.062 | 0.043 to 0.065 |
+| Comparator threshold, 20 samples, least to largest (dB) | 0.02 to 0.15 | extracted pair | 0.028 to 0.072 | 0.038 to 0.080 | 0.038 to 0.062 | 0.023 to 0.065 |
 | Core NF, drawn core and bank (dB) | at most 4.5 | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
 | Bank range margin, drawn pair (MHz) | at least 0 | extracted | 138.9 | 51.2 | 54.9 | 39.8 |
 | Own LU.b and wide-line violations, both layouts | 0 | layout | 0 | | | |
 
-The transient peak shift was worked out from the same runs' logs with the function that
-calibrate now uses. The comparator threshold means over the 20 samples are 0.046, 0.054, 0.057
-and 0.046 dB, at 19 to 40 CPU seconds a sample under the load of four parallel runs and 25 s
-alone. With 85 C and 1.08 V at fast_cold, where the crossings put the detector's slope lowest,
-the row comparator_threshold_hot_low_supply holds the same 20 samples in the window. The held code is one below the best on a flat peak,
+The comparator threshold means over the 20 samples are 0.046, 0.055, 0.057 and 0.044 dB, at
+22 to 42 CPU seconds a sample under CI's load and about 25 s alone. With 85 C and 1.08 V at
+fast_cold, where the crossings put the detector's slope lowest, the same 20 samples read 0.025
+to 0.069 dB (mean 0.046, row comparator_threshold_hot_low_supply). The held code is one below the best on a flat peak,
 0.045 dB or less down, because the designed threshold keeps the held code on a near tie.
 Extraction moved the tank down by about two codes and took 2 to 5 dB of S11 margin at the
 slow corners, while the largest switch drain at fast_cold (1.493 V against 1.5 V) and the
-largest delta (0.962) kept the margins they had on the schematic. The calibrate bench takes 18
-to 21 CPU minutes a corner on the extracted pair, and the four corners run in parallel.
+largest delta (0.962) kept the margins they had on the schematic. The calibrate bench takes 22
+to 23 CPU minutes a corner on the extracted pair in CI, and the four corners run in parallel.
 
 doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
 crossings` outside CI.
