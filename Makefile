@@ -5,7 +5,7 @@ NGSPICE_SHARE := $(shell dirname $$(command -v ngspice))/../share/ngspice/script
 COSIM := build/cosim
 RTL := tb/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
 
-.PHONY: all deps cosim gmid calibrate stability layout layout-png crossings signoff test clean
+.PHONY: all deps cosim gmid calibrate stability layout layout-png crossings signoff datasheet test clean
 
 all: cosim layout
 
@@ -59,6 +59,10 @@ crossings: deps
 
 signoff: deps cosim layout
 	signoff run signoff/trivane.toml
+
+# datasheet curves, results table and Touchstone files from the last signoff run of trivane.toml
+datasheet: deps
+	$(PYTHON) -m trivane.datasheet build/signoff/trivane
 
 test: deps
 	$(PYTHON) -m pytest -q tests

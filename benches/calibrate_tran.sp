@@ -35,9 +35,13 @@ abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done c
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * trapezoidal at 8 ps: a coarser step warps the tank against the tone
+* The run is started from .control so that it can also write the waveforms for the datasheet.
 * KLU, because Sparse 1.3 orders the extracted bank's matrix with ten times the fill-in
 .option method=trap klu
-.tran 8p 2.12u 0 8p
+.control
+tran 8p 2.12u 0 8p
+write calibrate_tran.raw
+.endc
 .save v(out) v(xrf.xcore.g1) v(xrf.det) v(done) v(b0) v(b1) v(b2) v(b3) v(en) v(better) v(arm) v(force) i(vdd)
 
 .meas tran t_enable when v(en)='vdd/2' rise=1

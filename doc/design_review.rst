@@ -146,8 +146,9 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
    * - R17
      - K and delta are written by hand while scikit-rf has them.
      - minor
-     - Open. It goes with the model and datasheet work.
-     - Not done yet.
+     - trivane/sparams.py takes K from scikit-rf's stability factor and delta as the determinant of
+       the same S-matrix.
+     - tests/test_sparams.py, kept as it was, with a unilateral case added.
    * - R18
      - The model's comparator had no decision latch and never recorded a win.
      - serious

@@ -40,3 +40,13 @@ def test_missing_garbled_and_short_files_fail():
         worst_stability([CASES / "short_sweep.s2p"])
     with pytest.raises(DataError):
         worst_stability([])
+
+
+def test_unilateral_two_port_and_bad_shape():
+    import numpy as np
+    s = np.array([[[0.5, 0.0], [2.0, 0.3]]])
+    k, delta = rollett(s)
+    assert k[0] == float("inf")
+    assert delta[0] == pytest.approx(0.15)
+    with pytest.raises(DataError):
+        rollett(np.zeros((3, 3, 3)))

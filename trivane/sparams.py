@@ -25,15 +25,12 @@ def read_touchstone(path):
 
 
 def rollett(s):
-    """Rollett's K and |delta| for each frequency of S (n x 2 x 2)."""
-    s = np.asarray(s)
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    product = np.abs(s12 * s21)
-    with np.errstate(divide="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
-    k = np.where(product == 0, np.inf, k)
-    return k, np.abs(delta)
+    """Rollett's K (scikit-rf's stability factor) and |delta| for each frequency of S (n x 2 x 2)."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or s.shape[0] == 0:
+        raise DataError("S must be a non-empty n x 2 x 2 array")
+    network = skrf.Network(f=np.arange(1, s.shape[0] + 1), s=s, f_unit="Hz")
+    return network.stability, np.abs(np.linalg.det(s))
 
 
 def worst_stability(files, f_min=0.1e9, f_max=10e9):

@@ -1,4 +1,4 @@
-"""Readers for ngspice wrdata tables."""
+"""Readers for ngspice wrdata tables and binary raw files."""
 
 from pathlib import Path
 
@@ -50,3 +50,46 @@ def column(table, name, path="table"):
     if name not in table:
         raise DataError(f"{path}: no column {name} (has {', '.join(table)})")
     return table[name]
+
+
+def read_raw(path):
+    """Read a real binary raw file that ngspice -r writes, as a dict of arrays by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise DataError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise DataError(f"{path}: unparsed variable line {line!r}")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", "") or fields.get("flags") is None:
+        raise DataError(f"{path}: only real raw files are read")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise DataError(f"{path}: no variable or point count") from None
+    if count != len(names) or count == 0:
+        raise DataError(f"{path}: {count} variables announced, {len(names)} listed")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points or points == 0:
+        raise DataError(f"{path}: {points} points announced, {len(body) // (8 * count)} present")
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise DataError(f"{path}: a value is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+

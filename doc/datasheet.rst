@@ -1,0 +1,135 @@
+Trivane datasheet
+=================
+
+Trivane is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on IHP SG13G2.
+It retunes its own output tank every time the radio wakes. A cascode common-source stage with
+inductive source degeneration and a gate-source MIM gives the noise and power match. The
+load is a coil with an rppd across it and a 4-bit binary bank of cap_cmim units. After
+enable, the tune_ctrl controller steps the bank through all 16 codes while a -30 dBm tone at
+2.44 GHz is applied, keeps the code with the largest detector level, applies it and powers the
+detector and comparator down. The LNA then draws about 3.1 mA from 1.2 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rfin
+     - in
+     - 50 ohm source, through Lg
+     - RF input
+   * - out
+     - out
+     - tank node, about 1.2 V DC
+     - drives the mixer (100 fF)
+   * - iref
+     - in
+     - 100 uA drawn from the pin
+     - bias reference
+   * - en
+     - in
+     - CMOS, 0 or vdd
+     - LNA bias on
+   * - clk
+     - in
+     - CMOS, 20 MHz
+     - controller clock
+   * - rst_n
+     - in
+     - CMOS, low active
+     - controller reset
+   * - manual, code_in[3:0]
+     - in
+     - CMOS
+     - pass code_in straight to the bank
+   * - done
+     - out
+     - CMOS
+     - calibration finished, best code applied
+   * - vdd, vss
+     -
+     - 1.08 to 1.32 V
+     - supply and ground
+
+Inside the macro, tune_ctrl drives b[3:0], arm, force, det_en and cmp_en of the analog part,
+and the comparator returns better.
+
+Calibration sequence
+--------------------
+
+Counts are 50 ns cycles after en rises. Codes change on rising edges, and arm and force are
+launched on falling edges, so they are steady through each high half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0 to 2
+     - en synchronised by two flops, the LNA bias settles from the raw en
+   * - 2
+     - det_en and cmp_en high, code 0 applied
+   * - 5
+     - force: code 0 is sampled as the held best
+   * - 4 + 2k
+     - code k applied, for k = 1 to 15
+   * - 5 + 2k
+     - arm: the comparator decides on the rising edge and samples det when better
+   * - 36
+     - best code applied, done high, det_en and cmp_en low
+
+The whole sequence takes 1.806 us from en to done.
+
+.. image:: calibration_transient.png
+
+Results
+-------
+
+The table gives every row of the specification and every row of the project's own, with the
+least and largest figure over the four corners (tt, slow_hot, slow_cold and fast_cold) and the
+typical figure at tt. Rows run over mismatch give the mean over tt's samples as typical. The
+source says what was simulated. "Extracted core and bank" means the whole circuit with the
+extracted netlists of the drawn lna_core and cap_bank and the schematics of the other blocks.
+The table is written by ``make datasheet`` from the last ``signoff run signoff/trivane.toml``.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+Gain, noise figure and input match at the code each corner chose, from calibrate's .ac and
+.noise runs:
+
+.. image:: gain_frequency.png
+.. image:: gain_code.png
+.. image:: noise_figure.png
+.. image:: s11.png
+
+The least Rollett K over the 16 codes, from the stability bench's S-parameters:
+
+.. image:: stability.png
+
+The comparator threshold over the 20 fixed-seed mismatch samples at each corner, with its
+window of 0.02 to 0.15 dB shaded:
+
+.. image:: threshold.png
+
+The model's gain against the transistors' at each code:
+
+.. image:: model_agreement.png
+
+``make datasheet`` also leaves a Touchstone file at each corner's chosen code and a table of
+the noise figure in build/datasheet/.
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+.. image:: cap_bank_layout.png
+
+lna_core covers 5,120 um2 and cap_bank 9,274 um2.
