@@ -195,3 +195,13 @@ watch that ends the run counted that edge, so the run stopped before code 7's de
 Counting better only while arm is high was not enough, because better stays high from the
 unarmed edge into the next arm cycle (sample 2 at fast_cold with 85 C and 1.08 V). The watch
 now counts better only while clk and arm are both high, just after a decision edge.
+
+Stale strobe after a two-cycle enable drop
+------------------------------------------
+When en fell for exactly two cycles in the low half of an even cycle from 2 to 32, the arm or
+force strobe launched on the falling edge before the sequencer stopped stayed high through
+cycle 0 of the next sweep (ctrl_bench, cases reenable_2_low_at_cycle_N and
+reenable_after_two_cycles, 17 failed checks). det_en and cmp_en were already low, so the
+comparator was off, but the sequence broke its own rule that arm is high only in cycle 5 + 2k.
+The strobes are now launched only while the synchronised en is high, which leaves a normal
+sweep unchanged.

@@ -76,8 +76,8 @@ module tune_ctrl (
             arm_q   <= 1'b0;
             force_q <= 1'b0;
         end else begin
-            force_q <= busy && cycle == 6'(ForceCycle);
-            arm_q   <= busy && !cycle[0] && cycle > 6'(ForceCycle) && cycle <= 6'(LastCodeCycle);
+            force_q <= busy && en_sync[1] && cycle == 6'(ForceCycle);
+            arm_q   <= busy && en_sync[1] && !cycle[0] && cycle > 6'(ForceCycle) && cycle <= 6'(LastCodeCycle);
         end
     end
 

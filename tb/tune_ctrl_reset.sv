@@ -1,0 +1,105 @@
+// Reset test of tune_ctrl: counts output bits that are X or Z once rst_n is released
+`timescale 1ns / 1ps
+
+module tune_ctrl_reset;
+
+    localparam real HalfPeriod = 25.0;
+    localparam int  CheckedCycles = 100;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       en;
+    logic       better;
+    logic       manual;
+    logic [3:0] code_in;
+    logic [3:0] code;
+    logic       arm;
+    logic       force_best;
+    logic       det_en;
+    logic       cmp_en;
+    logic       done;
+
+    integer seed = 7;
+    int     unknown_outputs = 0;
+    int     samples = 0;
+
+    tune_ctrl dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .en         (en),
+        .better     (better),
+        .manual     (manual),
+        .code_in    (code_in),
+        .code       (code),
+        .arm        (arm),
+        .force_best (force_best),
+        .det_en     (det_en),
+        .cmp_en     (cmp_en),
+        .done       (done)
+    );
+
+    always #(HalfPeriod) clk = ~clk;
+
+    task automatic count_unknown(input string where);
+        logic [9:0] outputs;
+        int         count;
+        outputs = {code, arm, force_best, det_en, cmp_en, done};
+        count = 0;
+        for (int bit_index = 0; bit_index < 10; bit_index++) begin
+            if ($isunknown(outputs[bit_index])) count++;
+        end
+        if (count > 0) $display("%0d unknown output bits %s: code %b arm %b force %b det_en %b cmp_en %b done %b",
+                                count, where, code, arm, force_best, det_en, cmp_en, done);
+        unknown_outputs += count;
+        samples++;
+    endtask
+
+    // en high long enough for a whole sweep, then shorter pulses, with manual over part of one
+    function automatic logic en_at(input int cycle);
+        return (cycle >= 2 && cycle < 46) || (cycle >= 52 && cycle < 80) || (cycle >= 84 && cycle < 95);
+    endfunction
+
+    function automatic logic manual_at(input int cycle);
+        return cycle >= 60 && cycle < 68;
+    endfunction
+
+    task automatic random_inputs();
+        better = 1'($random(seed));
+        code_in = 4'($random(seed));
+    endtask
+
+    initial begin
+        en = 1'($random(seed));
+        manual = 1'b0;
+        random_inputs();
+
+        // reset with random inputs and en moving
+        repeat (4) begin
+            @(negedge clk);
+            #(HalfPeriod / 2);
+            en = 1'($random(seed));
+            random_inputs();
+        end
+        rst_n = 1'b1;
+        #1;
+        count_unknown("just after rst_n rose");
+
+        for (int cycle = 0; cycle < CheckedCycles; cycle++) begin
+            @(posedge clk);
+            #(HalfPeriod / 2);
+            count_unknown($sformatf("in the high half of cycle %0d", cycle));
+            @(negedge clk);
+            #(HalfPeriod / 2);
+            en = en_at(cycle);
+            manual = manual_at(cycle);
+            random_inputs();
+            #1;
+            count_unknown($sformatf("in the low half of cycle %0d", cycle));
+        end
+
+        $display("%0d samples of 10 output bits", samples);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
