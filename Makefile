@@ -5,7 +5,7 @@ NGSPICE_SHARE := $(shell dirname $$(command -v ngspice))/../share/ngspice/script
 COSIM := build/cosim
 RTL := tb/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
 
-.PHONY: all deps cosim gmid calibrate stability layout layout-png crossings signoff datasheet test clean
+.PHONY: all deps cosim model gmid calibrate stability layout layout-png crossings signoff datasheet test clean
 
 all: cosim layout
 
@@ -32,6 +32,13 @@ $(COSIM)/tune_ctrl.so: $(RTL)
 	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
 		$(COSIM)/obj/Vlng__ALL.a -pthread -lpthread -o $@
 
+# the Verilog-A gain and comparator model, compiled from source
+model: build/model/trivane_model.osdi
+
+build/model/trivane_model.osdi: model/trivane_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn blocks, from the kit's PCells
 layout: deps
 	mkdir -p build/gds
@@ -57,7 +64,7 @@ stability: deps layout
 crossings: deps
 	$(PYTHON) -m trivane.crossings
 
-signoff: deps cosim layout
+signoff: deps cosim model layout
 	signoff run signoff/trivane.toml
 
 # datasheet curves, results table and Touchstone files from the last signoff run of trivane.toml

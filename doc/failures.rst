@@ -205,3 +205,10 @@ reenable_after_two_cycles, 17 failed checks). det_en and cmp_en were already low
 comparator was off, but the sequence broke its own rule that arm is high only in cycle 5 + 2k.
 The strobes are now launched only while the synchronised en is high, which leaves a normal
 sweep unchanged.
+
+Comparator wake latch left open in the model's small-signal runs
+----------------------------------------------------------------
+In the .ac and .noise block runs for the model, the comparator's wake latch could settle either
+way at the operating point. At slow_cold and fast_cold it came out cleared, so the det pin
+showed 73 fF instead of 0.53 pF and the hold-node noise estimate doubled (210 uV against 78 uV
+at slow_cold). Those runs now hold force high, which sets the latch as in a calibration.

@@ -45,3 +45,16 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("gain_db = 23.5\ncode = 6\n")
     assert datasheet.held_code(tmp_path) == 6
+
+
+def test_model_table_known_rows_and_bad_tables(tmp_path):
+    model, circuit = datasheet.model_table(CASES / "datasheet_model.log")
+    assert len(model) == 16
+    assert model[0] == 22.114 and circuit[0] == 22.115
+    assert model[15] == 21.735 and circuit[15] == 21.728
+    with pytest.raises(DataError):
+        datasheet.model_table(CASES / "datasheet_model_short.log")
+    with pytest.raises(DataError):
+        datasheet.model_table(CASES / "datasheet_values.csv")
+    with pytest.raises(DataError):
+        datasheet.model_table(tmp_path / "none.log")

@@ -212,24 +212,38 @@ def plot_threshold(plt, values, out):
     save(fig, out / "threshold.png")
 
 
+def model_table(path):
+    """Model and transistor gain of each code, from the table that the model bench prints."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such log")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split()[:3] == ["code", "model_db", "circuit_db"])
+    except StopIteration:
+        raise DataError(f"{path}: no model table") from None
+    model, circuit = [], []
+    for code, line in enumerate(lines[start + 1:start + 1 + CODES]):
+        parts = line.split()
+        try:
+            if len(parts) != 4 or int(parts[0]) != code:
+                raise ValueError
+            model.append(float(parts[1]))
+            circuit.append(float(parts[2]))
+        except ValueError:
+            raise DataError(f"{path}: unparsed model table line {line!r}") from None
+    if len(model) != CODES:
+        raise DataError(f"{path}: the model table has {len(model)} codes")
+    return model, circuit
+
+
 def plot_model(plt, spec, out):
-    """Model against transistors at each code, where the model bench printed both."""
+    """Model against transistors at each code, nominal sample of each corner."""
     fig, axes = figure(plt, "Gain at 2.44 GHz, model and transistors", "Code", "Gain (dB)")
-    drawn = 0
     for corner in CORNERS:
-        log = spec / "model" / corner / "command.log"
-        if not log.is_file():
-            continue
-        figures = read_figures(log)
-        model = [figures.get(f"model_gain_db_code{code}") for code in range(CODES)]
-        circuit = [figures.get(f"circuit_gain_db_code{code}") for code in range(CODES)]
-        if None in model or None in circuit:
-            raise DataError(f"{log}: the per-code gains are incomplete")
+        model, circuit = model_table(spec / "model" / corner / "command.log")
         line = axes.plot(range(CODES), circuit, marker="o", markersize=3, label=f"{corner} transistors")
         axes.plot(range(CODES), model, linestyle="--", color=line[0].get_color(), label=f"{corner} model")
-        drawn += 1
-    if not drawn:
-        raise DataError(f"{spec / 'model'}: no model run to plot")
     axes.legend(fontsize=6)
     save(fig, out / "model_agreement.png")
 

@@ -28,8 +28,7 @@ wall on 8 cores, trivane.toml SIGNOFF OPEN with every failure pending, lna_core.
 cap_bank.toml SIGNOFF PASS).
 The schematic figures come from the last CI-style run before the layouts went in, when both
 blocks were still simulated from their schematics without wire loads. The core NF and bank
-range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. No figure comes from the
-model, which is not built yet. The limits are the specification's.
+range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. The model's rows come from the model bench. The limits are the specification's.
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -74,17 +73,17 @@ to 23 CPU minutes a corner on the extracted pair in CI, and the four corners run
 doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
 crossings` outside CI.
 
-Still open, with their reasons in signoff/pending: the Verilog-A model and its mismatch
-search, the controller's self-checking bench, reset test and flow, the two planted faults that
-come with the model and the logic, and the comparator's random threshold budget.
+signoff/pending is empty: every row of the specification and of the project's own is built
+and judged in CI.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 with XSPICE, Verilator, KLayout,
-Magic and Netgen, the SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` and Python 3. The Python packages
-(numpy, scikit-rf, pytest, gdstk and klayout) are installed by `make deps`, which every target
-that needs them runs first. `signoff` judges every figure against the
-specification's limits, and only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the sign-off command `signoff`, ngspice 45 with XSPICE, Verilator, Icarus
+Verilog, Yosys, OpenROAD with ORFS in `$FLOW_HOME`, OpenVAF, KLayout, Magic and Netgen, the
+SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` and Python 3. The Python packages (numpy, scikit-rf,
+matplotlib, pytest, gdstk and klayout) are installed by `make deps`, which every target that
+needs them runs first. `signoff` judges every figure against the specification's limits, and
+only a run whose last line is SIGNOFF PASS is signed off.
 
 Two commands do all the set-up and checking on a fresh machine:
 
@@ -94,9 +93,12 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make test` | installs the Python packages and runs the pytest suite of the Python measurements |
 
 CI (`.ci/run`) installs the packages, builds from source (tune_ctrl and the layouts), runs
-`signoff run` on signoff/cap_bank.toml, signoff/lna_core.toml and signoff/trivane.toml, and
-`make test`, and prints `signoff/pending`, the list of what is not met or not built yet.
-`make layout-png` redraws the layout pictures in doc/.
+`signoff run` on signoff/cap_bank.toml, signoff/lna_core.toml and signoff/trivane.toml, then
+`make datasheet` and `make test`, and prints `signoff/pending`, the list of what is not met
+or not built yet. `make datasheet` writes the curves and results table of doc/datasheet.rst
+from the last `signoff run signoff/trivane.toml`, and leaves Touchstone and noise-figure files
+in build/datasheet/. `make layout-png` redraws the layout pictures in doc/ and `make
+crossings` runs the crossings of doc/crossings.rst.
 
 ## Blocks
 
@@ -109,7 +111,7 @@ CI (`.ci/run`) installs the packages, builds from source (tune_ctrl and the layo
 | sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
 | trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
-| tune_ctrl | rtl/tune_ctrl.sv | sweep controller in SystemVerilog, run in ngspice through d_cosim |
+| tune_ctrl | rtl/tune_ctrl.sv, flow/ | sweep controller in SystemVerilog, run in ngspice through d_cosim; 151 cells on ihp-sg13g2 through the stock OpenROAD flow |
 
 ## Calibration sequence
 
@@ -131,9 +133,10 @@ arm and force are launched on falling edges so they are steady through each high
 |---|---|
 | circuits/ | one block a file, trivane_rf.spice and coil.spice |
 | benches/ | the calibrate and stability decks; benches/blocks/ holds each block's own testbenches |
-| rtl/, tb/ | tune_ctrl.sv and its one-vector d_cosim wrapper |
+| rtl/, tb/ | tune_ctrl.sv, its one-vector d_cosim wrapper, the self-checking Icarus bench with its behavioural gain and comparator model, and the reset test |
+| flow/ | the ORFS configuration, SDC and the script that runs the flow and prints route violations and slack at the slow and fast corners |
 | trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate and threshold benches |
 | layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the own LU.b and wide-line measure, the layout pictures |
 | signoff/ | trivane.toml, the locked limits and pending |
-| doc/ | design review and design failures |
+| doc/ | datasheet, design review, design failures and crossings |
 | tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
