@@ -23,12 +23,16 @@ once the best code is applied.
 
 The whole circuit now simulates the extracted netlists of the drawn lna_core and cap_bank, with
 lna_bias, env_detector and sample_comparator from their schematics. The extracted figures below
-come from CI's `signoff run signoff/trivane.toml` on a clean clone of this version (1,382 s
-wall on 8 cores, trivane.toml SIGNOFF OPEN with every failure pending, lna_core.toml and
-cap_bank.toml SIGNOFF PASS).
-The schematic figures come from the last CI-style run before the layouts went in, when both
-blocks were still simulated from their schematics without wire loads. The core NF and bank
-range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. The model's rows come from the model bench. The limits are the specification's.
+come from CI's `signoff run signoff/trivane.toml` on a clean clone of this version (1,548 s
+wall on 8 cores). The last lines of the three configurations in that run were: SIGNOFF PASS
+cap_bank: 5 passed; not applicable: lock, lef, rebuilt, goals SIGNOFF PASS lna_core: 4 passed;
+not applicable: lock, lef, rebuilt, goals, faults SIGNOFF PASS trivane: 2 passed; not
+applicable: lock, logic, liberty, arcs, reference, rebuilt, goals The schematic figures come
+from the last CI-style run before the layouts went in, when both blocks were still simulated
+from their schematics without wire loads. The core NF and bank range rows come from
+signoff/lna_core.toml and signoff/cap_bank.toml. The model's rows come from the model bench,
+which builds the Verilog-A model from block runs at each corner and sample. The limits are the
+specification's.
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -59,6 +63,11 @@ range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. The model'
 | Core NF, drawn core and bank (dB) | at most 4.5 | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
 | Bank range margin, drawn pair (MHz) | at least 0 | extracted | 138.9 | 51.2 | 54.9 | 39.8 |
 | Own LU.b and wide-line violations, both layouts | 0 | layout | 0 | | | |
+| Search on the model, 20 samples, least to largest (dB) | at most 0.5 | model | 0 to 0.049 | 0 to 0.047 | 0 to 0.066 | 0.008 to 0.072 |
+| Model gain less the transistors', worst of 16 codes (dB) | at most 1 | model and extracted pair | 0.007 | 0.008 | 0.007 | 0.007 |
+| Controller bench failures, reset unknowns | 0, 0 | RTL | 0, 0 | | | |
+| Controller flow: route violations, period, derate | 0, 50 ns, 5 % | routed layout | 0, 50, 5 | | | |
+| Controller setup and hold slack, slow and fast (ns) | at least 0 | routed layout | 13.66, 0.39 slow; 14.33, 0.13 fast | | | |
 
 The comparator threshold means over the 20 samples are 0.046, 0.055, 0.057 and 0.044 dB, at
 22 to 42 CPU seconds a sample under CI's load and about 25 s alone. With 85 C and 1.08 V at
