@@ -24,15 +24,16 @@ once the best code is applied.
 The whole circuit now simulates the extracted netlists of the drawn lna_core and cap_bank, with
 lna_bias, env_detector and sample_comparator from their schematics. The extracted figures below
 come from CI's `signoff run signoff/trivane.toml` on a clean clone of this version (1,548 s
-wall on 8 cores). The last lines of the three configurations in that run were: SIGNOFF PASS
-cap_bank: 5 passed; not applicable: lock, lef, rebuilt, goals SIGNOFF PASS lna_core: 4 passed;
-not applicable: lock, lef, rebuilt, goals, faults SIGNOFF PASS trivane: 2 passed; not
-applicable: lock, logic, liberty, arcs, reference, rebuilt, goals The schematic figures come
-from the last CI-style run before the layouts went in, when both blocks were still simulated
-from their schematics without wire loads. The core NF and bank range rows come from
-signoff/lna_core.toml and signoff/cap_bank.toml. The model's rows come from the model bench,
-which builds the Verilog-A model from block runs at each corner and sample. The limits are the
-specification's.
+wall on 8 cores). The schematic figures come from the last CI-style run before the layouts
+went in, when both blocks were still simulated from their schematics without wire loads. The
+core NF and bank range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. The
+model's rows come from the model bench, which builds the Verilog-A model from block runs at
+each corner and sample. The limits are the specification's. The last lines of the three
+configurations in that run were:
+
+    SIGNOFF PASS cap_bank: 5 passed; not applicable: lock, lef, rebuilt, goals
+    SIGNOFF PASS lna_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults
+    SIGNOFF PASS trivane: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
