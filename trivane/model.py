@@ -11,6 +11,7 @@ import numpy as np
 from model import parameters as model
 from .ngspice import (SimulationError, environment, finish, need, need_files, parse_log, prepare_run_folder,
                       print_figures, run_bench, start)
+from .calibrate import code_from_bits
 from .threshold import settled
 
 CODES = 16
@@ -24,10 +25,6 @@ PARALLEL_DECKS = 1
 NOISE_PERIOD = 25e-9
 NOISE_OFFSET = 12.5e-9
 SEARCH_STOP = 2.12e-6
-
-
-def code_from_bits(bits, vdd):
-    return sum(1 << index for index, level in enumerate(bits) if level > vdd / 2)
 
 
 def coded_figures(figures, prefix, where):
