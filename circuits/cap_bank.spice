@@ -1,40 +1,50 @@
 * 4-bit switched MIM bank for the output tank
 
 * Unit cell
-* The pull-up is fed from the bit's inverted drive, so it sits at vss and
-* carries no current while the switch is on. An off drain rests at vdd,
-* which reverse-biases its junction and lowers the off capacitance.
+* An off drain rests at the bank's mid level through its pull-up, so it keeps within
+* 1.5 V while out swings about vdd. The pull-up sits at vss while the switch is on.
 .subckt cap_bank_unit out gate pullup vss
-xcap out drain cap_cmim w=4.9u l=4.9u ; 37 fF, gives a 27 fF step at tt and 24 fF at bcs
-xswitch drain gate vss vss sg13_lv_nmos w=10.5u l=0.13u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u ; about 78 ohm on at slow_hot, branch Q 21; two fingers share the drain
-
-* pull-up, folded to fit the tile
-xpullup1 drain pull1 vss rppd w=0.5u l=12.5u ; eight make 51 kohm, which settles the drain in about 5 ns and keeps bank Q near 50
-xpullup2 pull1 pull2 vss rppd w=0.5u l=12.5u ; as above
-xpullup3 pull2 pull3 vss rppd w=0.5u l=12.5u ; as above
-xpullup4 pull3 pull4 vss rppd w=0.5u l=12.5u ; as above
-xpullup5 pull4 pull5 vss rppd w=0.5u l=12.5u ; as above
-xpullup6 pull5 pull6 vss rppd w=0.5u l=12.5u ; as above
-xpullup7 pull6 pull7 vss rppd w=0.5u l=12.5u ; as above
-xpullup8 pull7 pullup vss rppd w=0.5u l=12.5u ; as above
+xcap out drain cap_cmim w=4.9u l=4.9u ; 37 fF, gives a 34 fF step at tt
+xswitch drain gate vss vss sg13_lv_nmos w=10.5u l=0.13u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u ; about 80 ohm on at slow_hot, branch Q 21; two fingers share the drain
+xpullup drain pullup vss rhigh w=0.5u l=8.2u ; 25 kohm at tt: the drain settles with about 1.5 ns for 0.2 dB of gain
 .ends cap_bank_unit
 
 * Bit driver
-.subckt cap_bank_driver bit pullup gate vdd vss
-xpfirst pullup bit vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pulls up eight 51 kohm loads whose drains still sit at vss
-xnfirst pullup bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks the same loads from vdd
-xpsecond gate pullup vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate edges under 1 ns into eight switches
-xnsecond gate pullup vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
+* gate follows bit at full swing. pullup is bit inverted, with the mid level as its high
+* level: a transmission gate passes it, because neither half alone conducts well near
+* half supply at slow_hot.
+.subckt cap_bank_driver bit level pullup gate vdd vss
+xpinvert inverted bit vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninvert inverted bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpgate gate inverted vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate edges under 1 ns into eight switches
+xngate gate inverted vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
+xplevel pullup gate level vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 2 kohm on at the drooped level, with its body at vdd
+xnlevel pullup inverted level vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; strong while the drains are still low
+xnlow pullup gate vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds eight pull-ups at vss
 .ends cap_bank_driver
 
 .subckt cap_bank out b0 b1 b2 b3 vdd vss
 xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 
+* Mid level, 5/9 of vdd
+* Nine equal segments hold the ratio through the corners, for about 2 uA at tt.
+* The hold MIM keeps the droop under 0.1 V when seven drains charge at once.
+xupper1 vdd upper1 vss rhigh w=0.5u l=22.6u
+xupper2 upper1 upper2 vss rhigh w=0.5u l=22.6u
+xupper3 upper2 upper3 vss rhigh w=0.5u l=22.6u
+xupper4 upper3 level vss rhigh w=0.5u l=22.6u
+xlower1 level lower1 vss rhigh w=0.5u l=22.6u
+xlower2 lower1 lower2 vss rhigh w=0.5u l=22.6u
+xlower3 lower2 lower3 vss rhigh w=0.5u l=22.6u
+xlower4 lower3 lower4 vss rhigh w=0.5u l=22.6u
+xlower5 lower4 vss vss rhigh w=0.5u l=22.6u
+xhold vss level cap_cmim w=80u l=26u ; 3.1 pF
+
 * Drivers
-xdrive0 b0 pullup0 gate0 vdd vss cap_bank_driver
-xdrive1 b1 pullup1 gate1 vdd vss cap_bank_driver
-xdrive2 b2 pullup2 gate2 vdd vss cap_bank_driver
-xdrive3 b3 pullup3 gate3 vdd vss cap_bank_driver
+xdrive0 b0 level pullup0 gate0 vdd vss cap_bank_driver
+xdrive1 b1 level pullup1 gate1 vdd vss cap_bank_driver
+xdrive2 b2 level pullup2 gate2 vdd vss cap_bank_driver
+xdrive3 b3 level pullup3 gate3 vdd vss cap_bank_driver
 
 * Bit 0
 xunit0 out gate0 pullup0 vss cap_bank_unit

@@ -1,51 +1,73 @@
-"""cap_bank layout: fifteen switched MIM units, two dummies, the fixed MIM and four bit drivers."""
+"""cap_bank layout: fifteen switched MIM units, two dummies, the fixed MIM, four bit drivers and the mid level."""
 
 import sys
 from pathlib import Path
 
 import gdstk
 
-from .pcells import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, VIA1, VIA2, device, label
-
-# blocking layers that the shared loader does not name
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
+from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2, VIA3,
+                     VIA4, device, label)
 
 # Unit tiles, left to right. Every bit is symmetric about the centre tile (bit 0),
 # and the dummies at both ends have all their terminals on vss.
 ORDER = ["dummy", 3, 2, 3, 2, 3, 1, 3, 0, 3, 1, 3, 2, 3, 2, 3, "dummy"]
 PITCH = 9.4
 
-# Bit lines on Metal3 under the array, one a net
+# Bit lines on Metal3 under the vss bus, one a net
 LINES = ["gate0", "gate1", "gate2", "gate3", "pullup0", "pullup1", "pullup2", "pullup3"]
+
+# vss bus on Metal1 to Metal3, with pins at both ends
+BUS = (7.0, 11.0)
+BUS_VIA_ROWS = [8.45 + 0.48 * row for row in range(5)]
+VIA = 0.19
+VIA_PITCH = 0.41
+ARRAY_PITCH = 0.48
 
 # Tile features in tile coordinates
 GATE_STUB_X = 0.45
-PULLUP_STUB_X = 8.55
-STUB_BOTTOM = 0.35
-RAIL = (7.0, 8.2)
-SWITCH = (0.8, 9.0)
-RESISTOR_X = 2.7
-RESISTOR_Y = 9.2
-SEGMENT_PITCH = 0.8
-SEGMENTS = 8
-SEGMENT_LENGTH = 12.5
-UNIT_MIM = (1.1, 23.6)
+PULLUP_STUB_X = 8.6
+SWITCH = (2.6, 11.3)
+SWITCH_HEIGHT = 5.25
+SOURCE_METAL = ((1.3, 2.83), (3.69, 5.2))
+DRAIN_PLATE = (2.45, 11.3, 4.55, 16.6)
+DRAIN_VIA_COLUMNS = [2.7 + ARRAY_PITCH * column for column in range(4)]
+DRAIN_VIA_ROWS = [11.5 + VIA_PITCH * row for row in range(13)]
+UNIT_MIM = (1.3, 11.9)
+UNIT_SIDE = 4.9
+PULLUP = (7.0, 11.9)
+PULLUP_LENGTH = 8.2
 
 # Out bus on TopMetal1 above the units
-BUS = (30.5, 34.5)
+OUT_BUS = (18.8, 22.8)
 
-# Driver row below the bit lines
-DRIVER_VSS = (-15.2, -14.0)
-DRIVER_NMOS_Y = -13.2
+# Driver row below the bit lines: two inverters for the switch gate, then the
+# mid-level inverter (nlow under plevel) and the pass nmos nlevel
+DRIVER_X = 11.4
+DRIVER_PITCH = 11.6
+COLUMNS = {"invert": 0.0, "gate": 2.4, "low": 4.8, "pass": 8.4}
+DRIVER_VSS = (-16.2, -15.0)
+DRIVER_NMOS_Y = -14.2
+CONTACT_Y = -11.82
 DRIVER_PMOS_Y = -11.1
 NWELL_BOTTOM = -11.6
 DRIVER_VDD = (-6.1, -4.9)
-INVERTER_PITCH = 2.4
 STRAP = (-3.0, -1.8)
+LEVEL_LINE = (-2.8, -2.4)
 
-FIXED_MIM = (len(ORDER) * PITCH + 1.5, 6.8)
+# Mid level: nine rhigh segments side by side, and the hold MIM
+DIVIDER_X = 61.0
+DIVIDER_PITCH = 1.4
+DIVIDER_BOTTOM = -29.6
+DIVIDER_LENGTH = 22.6
+DIVIDER_SEGMENTS = 9
+LEVEL_TAP = 4
+HOLD_MIM = (75.5, -31.0)
+HOLD_SIZE = (80.0, 26.0)
+VSS_ROUTE = (-33.5, -32.5)
+
+FIXED_MIM = (len(ORDER) * PITCH + 1.5, UNIT_MIM[1])
 FIXED_SIDE = 21.7
+RIGHT_END = FIXED_MIM[0] + FIXED_SIDE + 3.1
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -60,6 +82,20 @@ def place(cell, part, x, y):
     cell.add(gdstk.Reference(part, (x, y)))
 
 
+def via_array(cell, layer, columns, rows):
+    for x in columns:
+        for y in rows:
+            square(cell, layer, x, y, VIA)
+
+
+def stack(cell, x, y, top_layer):
+    """Single vias from Metal1 up to Metal2, Metal3 or Metal4 at one point, with pads."""
+    vias = [(VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4)]
+    for via, pad in vias[:[METAL2, METAL3, METAL4].index(top_layer) + 1]:
+        square(cell, via, x, y, VIA)
+        square(cell, pad, x, y, 0.4)
+
+
 def line_y(name):
     return 0.55 + 0.8 * LINES.index(name)
 
@@ -72,118 +108,198 @@ def unit_names():
 
 
 def unit_tile(parts):
-    """One unit: MIM, 10.5 um switch and the folded rppd pull-up."""
+    """One unit: switch on the vss bus, drain via arrays up to the MIM above it, rhigh pull-up beside."""
     tile = gdstk.Cell("cap_bank_unit")
     x_switch, y_switch = SWITCH
-    place(tile, parts["tie"], 1.2, 7.21)
+    top = y_switch + SWITCH_HEIGHT
+    place(tile, parts["tie"], 0.6, BUS[0] + 0.3)
     place(tile, parts["switch"], x_switch, y_switch)
 
-    # sources down to the vss rail
-    for strip in (0.07, 1.09):
-        rect(tile, METAL1, x_switch + strip, RAIL[1] - 0.1, x_switch + strip + 0.16, y_switch)
+    # sources widened outwards and down into the bus
+    for left, right in SOURCE_METAL:
+        rect(tile, METAL1, left, BUS[1] - 0.1, right, top)
 
-    # gate: both fingers joined above the diffusion, contact, via to the gate stub
-    top = y_switch + 5.25
+    # gate: both fingers joined above the diffusion, contact, stack up to the gate stub
     for finger in (0.34, 0.85):
         rect(tile, GATPOLY, x_switch + finger, top + 0.18, x_switch + finger + 0.13, top + 0.65)
     rect(tile, GATPOLY, x_switch + 0.34, top + 0.35, x_switch + 0.98, top + 0.65)
     square(tile, CONT, x_switch + 0.66, top + 0.5, 0.16)
     rect(tile, METAL1, GATE_STUB_X - 0.15, top + 0.35, x_switch + 0.81, top + 0.65)
-    square(tile, VIA1, GATE_STUB_X, top + 0.5, 0.19)
-    rect(tile, METAL2, GATE_STUB_X - 0.15, STUB_BOTTOM, GATE_STUB_X + 0.15, top + 0.65)
+    stack(tile, GATE_STUB_X, top + 0.5, METAL4)
+    rect(tile, METAL4, GATE_STUB_X - 0.15, BUS[1], GATE_STUB_X + 0.15, top + 0.7)
 
-    # resistor segments, folded in series with both ends at the bottom
-    for index in range(SEGMENTS):
-        place(tile, parts["segment"], RESISTOR_X + index * SEGMENT_PITCH, RESISTOR_Y)
-    bottom_head = (RESISTOR_Y - 0.43, RESISTOR_Y - 0.13)
-    top_head = (RESISTOR_Y + SEGMENT_LENGTH + 0.13, RESISTOR_Y + SEGMENT_LENGTH + 0.43)
-    for index in range(SEGMENTS - 1):
-        left = RESISTOR_X + index * SEGMENT_PITCH + 0.02
-        right = RESISTOR_X + (index + 1) * SEGMENT_PITCH + 0.48
-        y1, y2 = top_head if index % 2 == 0 else bottom_head
-        rect(tile, METAL1, left, y1, right, y2)
-
-    # implant and blocking layers merged over the segments
-    x1 = RESISTOR_X - 0.18
-    x2 = RESISTOR_X + (SEGMENTS - 1) * SEGMENT_PITCH + 0.68
-    rect(tile, PSD, x1, RESISTOR_Y - 0.61, x2, RESISTOR_Y + SEGMENT_LENGTH + 0.61)
-    rect(tile, EXTBLOCK, x1, RESISTOR_Y - 0.61, x2, RESISTOR_Y + SEGMENT_LENGTH + 0.61)
-    rect(tile, EXTBLOCK, x1 - 0.02, RESISTOR_Y, x2 + 0.02, RESISTOR_Y + SEGMENT_LENGTH)
-    rect(tile, SALBLOCK, x1 - 0.02, RESISTOR_Y, x2 + 0.02, RESISTOR_Y + SEGMENT_LENGTH)
-
-    # drain to the first segment
-    head_y = (bottom_head[0] + bottom_head[1]) / 2
+    # drain: a column of Via1 along the strip, then via arrays through Metal2 to Metal4 onto the MIM's Metal5
     drain_x = x_switch + 0.66
-    rect(tile, METAL1, drain_x - 0.145, y_switch, drain_x + 0.145, y_switch + 0.39)
-    square(tile, VIA1, drain_x, y_switch + 0.195, 0.19)
-    first_x = RESISTOR_X + 0.25
-    square(tile, VIA1, first_x, head_y, 0.19)
-    rect(tile, METAL2, drain_x - 0.145, bottom_head[0] + 0.005, drain_x + 0.145, y_switch + 0.34)
-    rect(tile, METAL2, drain_x - 0.145, bottom_head[0] + 0.005, first_x + 0.145, bottom_head[1] - 0.005)
-
-    # last segment to the pull-up stub
-    last_x = RESISTOR_X + (SEGMENTS - 1) * SEGMENT_PITCH + 0.25
-    square(tile, VIA1, last_x, head_y, 0.19)
-    rect(tile, METAL2, PULLUP_STUB_X - 0.15, STUB_BOTTOM, PULLUP_STUB_X + 0.15, bottom_head[1] - 0.005)
-
-    # drain up to the MIM bottom plate
-    place(tile, parts["via13"], drain_x, top - 0.35)
-    square(tile, METAL2, drain_x, top - 0.35, 0.4)
-    rect(tile, METAL3, drain_x - 0.15, top - 0.45, drain_x + 0.15, UNIT_MIM[1] - 0.2)
-    place(tile, parts["via35"], drain_x, UNIT_MIM[1] - 0.3)
-    square(tile, METAL4, drain_x, UNIT_MIM[1] - 0.3, 0.4)
+    rect(tile, METAL1, drain_x - 0.105, y_switch, drain_x + 0.105, top)
+    via_array(tile, VIA1, [drain_x], [y_switch + 0.22 + VIA_PITCH * row for row in range(12)])
+    for metal in (METAL2, METAL3, METAL4):
+        rect(tile, metal, *DRAIN_PLATE)
+    for via in (VIA2, VIA3, VIA4):
+        via_array(tile, via, DRAIN_VIA_COLUMNS, DRAIN_VIA_ROWS)
     place(tile, parts["unit"], *UNIT_MIM)
+
+    # pull-up: bottom head to the drain plate, top head up to the pull-up stub
+    x_pullup, y_pullup = PULLUP
+    place(tile, parts["pullup"], x_pullup, y_pullup)
+    head_x = x_pullup + 0.25
+    bottom_head = y_pullup - 0.28
+    top_head = y_pullup + PULLUP_LENGTH + 0.28
+    square(tile, VIA1, head_x, bottom_head, VIA)
+    rect(tile, METAL2, DRAIN_PLATE[2] - 0.15, DRAIN_PLATE[1] + 0.1, head_x + 0.2, bottom_head + 0.22)
+    stack(tile, head_x, top_head, METAL4)
+    rect(tile, METAL4, head_x - 0.15, top_head - 0.15, PULLUP_STUB_X + 0.15, top_head + 0.15)
+    rect(tile, METAL4, PULLUP_STUB_X - 0.15, BUS[1], PULLUP_STUB_X + 0.15, top_head + 0.15)
     return tile
 
 
+def inverter_pair(cell, parts, left, pmos, pmos_height):
+    """nmos under pmos with a common gate contacted on the left, sources on the rails, drains joined."""
+    place(cell, parts["ndriver"], left, DRIVER_NMOS_Y)
+    place(cell, pmos, left, DRIVER_PMOS_Y)
+    rect(cell, METAL1, left + 0.07, DRIVER_VSS[1] - 0.1, left + 0.23, DRIVER_NMOS_Y)
+    rect(cell, GATPOLY, left + 0.34, DRIVER_NMOS_Y + 1.1, left + 0.47, DRIVER_PMOS_Y - 0.1)
+    rect(cell, GATPOLY, left - 0.41, CONTACT_Y - 0.15, left + 0.47, CONTACT_Y + 0.15)
+    square(cell, CONT, left - 0.25, CONTACT_Y, 0.16)
+    rect(cell, METAL1, left - 0.42, CONTACT_Y - 0.16, left - 0.1, CONTACT_Y + 0.16)
+    rect(cell, METAL1, left + 0.58, DRIVER_NMOS_Y + 1.0, left + 0.74, DRIVER_PMOS_Y)
+    return DRIVER_PMOS_Y + pmos_height
+
+
 def driver(cell, parts, x, bit):
-    """Inverter pair for one bit: b to pullup, pullup to gate."""
-    outputs = {}
-    for stage, (pmos, name) in enumerate(((parts["pfirst"], f"pullup{bit}"), (parts["psecond"], f"gate{bit}"))):
-        left = x + stage * INVERTER_PITCH
-        place(cell, parts["ndriver"], left, DRIVER_NMOS_Y)
-        place(cell, pmos, left, DRIVER_PMOS_Y)
-        pmos_top = DRIVER_PMOS_Y + (4.0 if stage == 0 else 2.0)
+    """One bit: b to inverted to gate at full swing, gate to pullup at the mid level."""
+    invert, gate, low, passing = (x + COLUMNS[name] for name in ("invert", "gate", "low", "pass"))
 
-        # sources to the rails
-        rect(cell, METAL1, left + 0.07, DRIVER_VSS[1] - 0.1, left + 0.23, DRIVER_NMOS_Y)
+    # two full-swing inverters
+    for left in (invert, gate):
+        pmos_top = inverter_pair(cell, parts, left, parts["pdriver"], 2.0)
         rect(cell, METAL1, left + 0.07, pmos_top, left + 0.23, DRIVER_VDD[0] + 0.1)
+    rect(cell, METAL1, invert + 0.515, CONTACT_Y - 0.16, gate - 0.1, CONTACT_Y + 0.16)
+    rect(cell, METAL1, gate + 0.515, CONTACT_Y - 0.16, low - 0.1, CONTACT_Y + 0.16)
+    label(cell, f"b{bit}", METAL1, invert - 0.26, CONTACT_Y)
 
-        # common gate with its contact on the left
-        rect(cell, GATPOLY, left + 0.34, DRIVER_NMOS_Y + 1.1, left + 0.47, DRIVER_PMOS_Y - 0.1)
-        rect(cell, GATPOLY, left - 0.41, -11.97, left + 0.47, -11.67)
-        square(cell, CONT, left - 0.25, -11.82, 0.16)
-        rect(cell, METAL1, left - 0.42, -11.98, left - 0.1, -11.66)
+    # gate out to its bit line
+    rect(cell, METAL1, gate + 0.515, CONTACT_Y - 0.08, gate + 0.805, CONTACT_Y + 0.32)
+    square(cell, VIA1, gate + 0.66, CONTACT_Y + 0.12, VIA)
+    rect(cell, METAL2, gate + 0.51, CONTACT_Y - 0.03, gate + 0.81, line_y(f"gate{bit}") + 0.145)
+    square(cell, VIA2, gate + 0.66, line_y(f"gate{bit}"), VIA)
 
-        # common drain and the output via
-        rect(cell, METAL1, left + 0.58, DRIVER_NMOS_Y + 1.0, left + 0.74, DRIVER_PMOS_Y)
-        rect(cell, METAL1, left + 0.515, -11.9, left + 0.805, -11.5)
-        square(cell, VIA1, left + 0.66, -11.7, 0.19)
-        outputs[name] = left + 0.66
+    # mid-level inverter: nlow to vss, plevel's four fingers from the mid level
+    pmos_top = inverter_pair(cell, parts, low, parts["plevel"], 4.0)
+    for finger in (0.85, 1.36, 1.87):
+        rect(cell, GATPOLY, low + finger, CONTACT_Y - 0.15, low + finger + 0.13, DRIVER_PMOS_Y)
+    rect(cell, GATPOLY, low - 0.41, CONTACT_Y - 0.15, low + 2.0, CONTACT_Y + 0.15)
+    for strip in (0.07, 1.09, 2.11):
+        rect(cell, METAL1, low + strip, pmos_top, low + strip + 0.16, pmos_top + 0.41)
+    rect(cell, METAL1, low + 0.07, pmos_top + 0.25, low + 2.27, pmos_top + 0.51)
+    stack(cell, low + 1.68, pmos_top + 0.38, METAL3)
+    rect(cell, METAL3, low + 1.53, pmos_top + 0.23, low + 1.83, LEVEL_LINE[1])
 
-    # first stage drives the second stage's gate
-    rect(cell, METAL1, x + 0.515, -11.98, x + INVERTER_PITCH - 0.1, -11.66)
-    label(cell, f"b{bit}", METAL1, x - 0.26, -11.82)
-    return outputs
+    # pullup out: both plevel drains joined on Metal2, then up to its bit line
+    drain_y = DRIVER_PMOS_Y + 2.0
+    for strip in (0.66, 1.68):
+        rect(cell, METAL1, low + strip - 0.145, drain_y - 0.2, low + strip + 0.145, drain_y + 0.2)
+        square(cell, VIA1, low + strip, drain_y, VIA)
+    rect(cell, METAL2, low + 0.51, drain_y - 0.15, low + 1.83, drain_y + 0.15)
+    rect(cell, METAL2, low + 0.51, drain_y - 0.15, low + 0.81, line_y(f"pullup{bit}") + 0.145)
+    square(cell, VIA2, low + 0.66, line_y(f"pullup{bit}"), VIA)
+
+    # nlevel: gate from inverted on Metal2, drains joined under it, sources to the mid level
+    place(cell, parts["nlevel"], passing, DRIVER_NMOS_Y)
+    for finger in (0.34, 0.85, 1.36, 1.87):
+        rect(cell, GATPOLY, passing + finger, DRIVER_NMOS_Y + 2.0, passing + finger + 0.13, CONTACT_Y + 0.15)
+    rect(cell, GATPOLY, passing + 0.34, CONTACT_Y - 0.15, passing + 2.0, CONTACT_Y + 0.15)
+    square(cell, CONT, passing + 1.17, CONTACT_Y, 0.16)
+    rect(cell, METAL1, passing + 1.01, CONTACT_Y - 0.16, passing + 1.33, CONTACT_Y + 0.16)
+    square(cell, VIA1, passing + 1.17, CONTACT_Y, VIA)
+    inverted_y = DRIVER_NMOS_Y + 1.6
+    rect(cell, METAL1, invert + 0.515, inverted_y - 0.2, invert + 0.805, inverted_y + 0.2)
+    square(cell, VIA1, invert + 0.66, inverted_y, VIA)
+    rect(cell, METAL2, invert + 0.51, inverted_y - 0.15, passing + 1.32, inverted_y + 0.15)
+    rect(cell, METAL2, passing + 1.02, inverted_y - 0.15, passing + 1.32, CONTACT_Y + 0.15)
+    join_y = DRIVER_NMOS_Y - 0.45
+    for strip in (0.58, 1.6):
+        rect(cell, METAL1, passing + strip, join_y - 0.1, passing + strip + 0.16, DRIVER_NMOS_Y)
+    rect(cell, METAL1, passing + 0.58, join_y - 0.1, passing + 1.76, join_y + 0.1)
+    rect(cell, METAL1, low + 0.58, join_y - 0.1, passing + 0.74, join_y + 0.1)
+    rect(cell, METAL1, low + 0.58, join_y - 0.1, low + 0.74, DRIVER_NMOS_Y)
+    source_y = DRIVER_NMOS_Y + 1.0
+    for strip in (0.15, 1.17, 2.19):
+        rect(cell, METAL1, passing + strip - 0.145, source_y - 0.2, passing + strip + 0.145, source_y + 0.2)
+        square(cell, VIA1, passing + strip, source_y, VIA)
+    rect(cell, METAL2, passing, source_y - 0.15, passing + 2.6, source_y + 0.15)
+    rect(cell, METAL2, passing + 2.3, source_y - 0.15, passing + 2.6, LEVEL_LINE[1] - 0.05)
+    square(cell, VIA2, passing + 2.45, sum(LEVEL_LINE) / 2, VIA)
+
+
+def divider(cell, parts):
+    """Nine rhigh segments in series from vdd to vss, tapped for the mid level after the fourth."""
+    top_head = DIVIDER_BOTTOM + DIVIDER_LENGTH + 0.28
+    bottom_head = DIVIDER_BOTTOM - 0.28
+    for index in range(DIVIDER_SEGMENTS):
+        place(cell, parts["segment"], DIVIDER_X + index * DIVIDER_PITCH, DIVIDER_BOTTOM)
+    for index in range(DIVIDER_SEGMENTS - 1):
+        y = bottom_head if index % 2 == 0 else top_head
+        left = DIVIDER_X + index * DIVIDER_PITCH + 0.02
+        rect(cell, METAL1, left, y - 0.13, left + DIVIDER_PITCH + 0.46, y + 0.13)
+
+    # vdd into the first segment, vss out of the last
+    rect(cell, METAL1, DIVIDER_X + 0.02, top_head - 0.13, DIVIDER_X + 0.48, DRIVER_VDD[0] + 0.1)
+    last = DIVIDER_X + (DIVIDER_SEGMENTS - 1) * DIVIDER_PITCH
+    rect(cell, METAL1, last + 0.02, VSS_ROUTE[1] - 0.1, last + 0.48, bottom_head + 0.13)
+
+    # mid level from the top link of the fourth and fifth segments
+    tap_x = DIVIDER_X + (LEVEL_TAP - 0.5) * DIVIDER_PITCH + 0.25
+    stack(cell, tap_x, top_head, METAL3)
+    rect(cell, METAL3, tap_x - 0.15, top_head - 0.15, tap_x + 0.15, LEVEL_LINE[1])
+
+
+def hold(cell, parts):
+    """Hold MIM: bottom plate on the mid level, top plate to the vss route."""
+    x, y = HOLD_MIM
+    width, height = HOLD_SIZE
+    place(cell, parts["hold"], x, y)
+
+    # bottom plate up to the level line
+    rect(cell, METAL5, x + 0.5, y + height, x + width - 0.5, LEVEL_LINE[1] + 0.1)
+    rect(cell, METAL4, x + 0.5, LEVEL_LINE[0], x + width - 0.5, LEVEL_LINE[1])
+    columns = [x + 1.0 + VIA_PITCH * column for column in range(int((width - 2.0) / VIA_PITCH))]
+    for via in (VIA3, VIA4):
+        via_array(cell, via, columns, [sum(LEVEL_LINE) / 2])
+
+    # top plate down to vss
+    strap_x = x + 3.0
+    rect(cell, TOPMETAL1, strap_x - 1.5, y + 1.0, strap_x + 1.5, sum(VSS_ROUTE) / 2 + 0.5)
+    place(cell, parts["via5t"], strap_x, sum(VSS_ROUTE) / 2)
+    place(cell, parts["via15"], strap_x, sum(VSS_ROUTE) / 2)
+    rect(cell, METAL1, HOLD_MIM[0] - 18.0, VSS_ROUTE[0], strap_x + 0.5, VSS_ROUTE[1])
+
+
+def dummy(cell, x):
+    """Drain, gate and pull-up onto the bus, top plate onto the bottom plate."""
+    rect(cell, METAL2, x + DRAIN_PLATE[0], BUS[1] - 0.1, x + DRAIN_PLATE[2], DRAIN_PLATE[1] + 0.1)
+    for stub_x in (GATE_STUB_X, PULLUP_STUB_X):
+        rect(cell, METAL4, x + stub_x - 0.15, BUS[1] - 0.7, x + stub_x + 0.15, BUS[1] + 0.05)
+        square(cell, VIA3, x + stub_x, BUS[1] - 0.5, VIA)
+    mim_x, mim_y = x + UNIT_MIM[0], UNIT_MIM[1]
+    return mim_x, mim_y
 
 
 def build(path):
     library = gdstk.Library("cap_bank")
     parts = {
         "switch": device("nmos", "cap_bank_switch", w="10.5u", l="0.13u", ng=2),
-        "segment": device("rppd", "cap_bank_pullup", w="0.5u", l=f"{SEGMENT_LENGTH}u"),
-        "unit": device("cmim", "cap_bank_mim", w="4.9u", l="4.9u"),
+        "pullup": device("rhigh", "cap_bank_pullup", w="0.5u", l=f"{PULLUP_LENGTH}u"),
+        "segment": device("rhigh", "cap_bank_segment", w="0.5u", l=f"{DIVIDER_LENGTH}u"),
+        "unit": device("cmim", "cap_bank_mim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u"),
         "fixed": device("cmim", "cap_bank_fixed", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u"),
-        "tie": device("ptap1", "cap_bank_tie", w="7u", l="0.78u"),
+        "hold": device("cmim", "cap_bank_hold", w=f"{HOLD_SIZE[0]}u", l=f"{HOLD_SIZE[1]}u"),
+        "tie": device("ptap1", "cap_bank_tie", w="8.2u", l="0.78u"),
         "driver_tie": device("ptap1", "cap_bank_driver_tie", w="4u", l="0.78u"),
-        "well_tie": device("ntap1", "cap_bank_well_tie", w="36u", l="1u"),
+        "well_tie": device("ntap1", "cap_bank_well_tie", w="44u", l="1u"),
         "ndriver": device("nmos", "cap_bank_ndriver", w="1u", l="0.13u", ng=1),
-        "pfirst": device("pmos", "cap_bank_pfirst", w="4u", l="0.13u", ng=1),
-        "psecond": device("pmos", "cap_bank_psecond", w="2u", l="0.13u", ng=1),
-        "via13": device("via_stack", "cap_bank_via13", b_layer="Metal1", t_layer="Metal3",
-                        vn_columns=1, vn_rows=1),
-        "via35": device("via_stack", "cap_bank_via35", b_layer="Metal3", t_layer="Metal5",
-                        vn_columns=1, vn_rows=1),
+        "pdriver": device("pmos", "cap_bank_pdriver", w="2u", l="0.13u", ng=1),
+        "plevel": device("pmos", "cap_bank_plevel", w="16u", l="0.13u", ng=4),
+        "nlevel": device("nmos", "cap_bank_nlevel", w="8u", l="0.13u", ng=4),
         "via15": device("via_stack", "cap_bank_via15", b_layer="Metal1", t_layer="Metal5",
                         vn_columns=2, vn_rows=2),
         "via5t": device("via_stack", "cap_bank_via5t", b_layer="Metal5", t_layer="TopMetal1",
@@ -193,60 +309,73 @@ def build(path):
     top = gdstk.Cell("cap_bank")
     right = len(ORDER) * PITCH
 
-    # unit array and vss rail
-    rect(top, METAL1, STRAP[0], RAIL[0], FIXED_MIM[0] - 0.3, RAIL[1])
+    # vss bus, stitched on every tile and under the fixed MIM
+    for metal in (METAL1, METAL2, METAL3):
+        rect(top, metal, STRAP[0], BUS[0], RIGHT_END, BUS[1])
+    stitch = [STRAP[0] + 0.4 + VIA_PITCH * column for column in range(int((RIGHT_END - STRAP[0] - 0.8) / VIA_PITCH))]
+    for via in (VIA1, VIA2):
+        via_array(top, via, stitch, BUS_VIA_ROWS)
+
     # Each drain is labelled with its schematic name, because the units of a bit are
     # interchangeable and the extracted netlist would otherwise name them by position.
     for index, (bit, name) in enumerate(zip(ORDER, unit_names())):
         x = index * PITCH
         place(top, tile, x, 0)
         if bit == "dummy":
-            # drain, gate and pull-up onto the rail, top plate onto the bottom plate
-            rect(top, METAL1, x + SWITCH[0] + 0.515, RAIL[1] - 0.1, x + SWITCH[0] + 0.805, SWITCH[1])
-            square(top, VIA1, x + GATE_STUB_X, 7.6, 0.19)
-            square(top, VIA1, x + PULLUP_STUB_X, 7.6, 0.19)
-            mim_x, mim_y = UNIT_MIM
-            rect(top, TOPMETAL1, x + mim_x + 3.9, mim_y + 1.4, x + mim_x + 7.4, mim_y + 3.4)
-            place(top, parts["via5t"], x + mim_x + 6.45, mim_y + 2.4)
-            rect(top, METAL5, x + mim_x + 5.4, mim_y + 2.09, x + mim_x + 6.76, mim_y + 2.71)
+            mim_x, mim_y = dummy(top, x)
+            rect(top, TOPMETAL1, mim_x + 3.9, mim_y + 1.4, mim_x + 7.4, mim_y + 3.4)
+            place(top, parts["via5t"], mim_x + 6.45, mim_y + 2.4)
+            rect(top, METAL5, mim_x + 5.4, mim_y + 2.09, mim_x + 6.76, mim_y + 2.71)
         else:
-            square(top, VIA2, x + GATE_STUB_X, line_y(f"gate{bit}"), 0.19)
-            square(top, VIA2, x + PULLUP_STUB_X, line_y(f"pullup{bit}"), 0.19)
-            rect(top, TOPMETAL1, x + 2.6, UNIT_MIM[1] + 4.34, x + 4.5, BUS[0] + 0.1)
-            label(top, f"{name}_drain", METAL3, x + SWITCH[0] + 0.66, 18.0)
+            for stub_x, line in ((GATE_STUB_X, f"gate{bit}"), (PULLUP_STUB_X, f"pullup{bit}")):
+                rect(top, METAL4, x + stub_x - 0.15, line_y(line) - 0.145, x + stub_x + 0.15, BUS[1] + 0.05)
+                square(top, VIA3, x + stub_x, line_y(line), VIA)
+            rect(top, TOPMETAL1, x + UNIT_MIM[0] + 1.0, UNIT_MIM[1] + 4.1, x + UNIT_MIM[0] + 3.9, OUT_BUS[0] + 0.1)
+            label(top, f"{name}_drain", METAL3, x + SWITCH[0] + 1.0, 14.0)
 
     # bit lines
     for name in LINES:
         y = line_y(name)
-        rect(top, METAL3, PITCH + GATE_STUB_X - 0.2, y - 0.15, right - PITCH - 0.65, y + 0.15)
+        rect(top, METAL3, PITCH + GATE_STUB_X - 0.2, y - 0.15, (len(ORDER) - 2) * PITCH + PULLUP_STUB_X + 0.2, y + 0.15)
 
-    # drivers, one under each of tiles 1 to 4
+    # drivers, their rails and well
+    driver_right = DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["pass"] + 3.0
     for bit in range(4):
-        x = (1 + bit) * PITCH + 3.0
+        x = DRIVER_X + bit * DRIVER_PITCH
         place(top, parts["driver_tie"], x - 0.3, DRIVER_VSS[0] + 0.21)
-        for name, stub_x in driver(top, parts, x, bit).items():
-            rect(top, METAL2, stub_x - 0.15, -11.85, stub_x + 0.15, line_y(name) + 0.145)
-            square(top, VIA2, stub_x, line_y(name), 0.19)
-    driver_left, driver_right = PITCH + 2.0, 5 * PITCH + 2.0
+        driver(top, parts, x, bit)
     rect(top, METAL1, STRAP[0], DRIVER_VSS[0], driver_right, DRIVER_VSS[1])
-    rect(top, NWELL, driver_left, NWELL_BOTTOM, driver_right, DRIVER_VDD[1] + 0.5)
-    place(top, parts["well_tie"], driver_left + 0.6, DRIVER_VDD[0] + 0.1)
-    rect(top, METAL1, driver_left + 0.4, DRIVER_VDD[0], driver_right - 0.4, DRIVER_VDD[1])
-    rect(top, METAL1, STRAP[0], DRIVER_VSS[0], STRAP[1], RAIL[1])
+    rect(top, NWELL, DRIVER_X - 1.0, NWELL_BOTTOM, DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.2,
+         DRIVER_VDD[1] + 0.5)
+    place(top, parts["well_tie"], DRIVER_X - 0.4, DRIVER_VDD[0] + 0.1)
+    rect(top, METAL1, DRIVER_X - 0.6, DRIVER_VDD[0], DIVIDER_X + 0.48, DRIVER_VDD[1])
+    rect(top, METAL1, STRAP[0], DRIVER_VSS[0], STRAP[1], BUS[1])
 
-    # fixed MIM, bottom plate onto the rail
+    # mid level: divider, hold MIM and the line to every driver
+    divider(top, parts)
+    hold(top, parts)
+    rect(top, METAL1, driver_right - 1.0, VSS_ROUTE[0], driver_right, DRIVER_VSS[1])
+    rect(top, METAL3, DRIVER_X + COLUMNS["low"] + 1.4, LEVEL_LINE[0], HOLD_MIM[0] + HOLD_SIZE[0] - 0.5,
+         LEVEL_LINE[1])
+
+    # fixed MIM, bottom plate strapped down into the bus by via arrays
     place(top, parts["fixed"], *FIXED_MIM)
-    place(top, parts["via15"], FIXED_MIM[0] - 1.1, sum(RAIL) / 2)
-    rect(top, METAL5, FIXED_MIM[0] - 1.5, RAIL[0] + 0.2, FIXED_MIM[0] - 0.5, RAIL[1] - 0.2)
-    fixed_middle = FIXED_MIM[0] + FIXED_SIDE / 2
-    rect(top, TOPMETAL1, fixed_middle - 7.0, FIXED_MIM[1] + FIXED_SIDE - 0.2, fixed_middle + 7.0, BUS[0] + 0.1)
+    fixed_left = FIXED_MIM[0] - 0.6
+    fixed_right = FIXED_MIM[0] + FIXED_SIDE + 0.6
+    rect(top, METAL5, fixed_left, BUS[0], fixed_right, FIXED_MIM[1])
+    rect(top, METAL4, fixed_left, BUS[0], fixed_right, BUS[1])
+    columns = [fixed_left + 0.3 + VIA_PITCH * column for column in range(int((fixed_right - fixed_left - 0.6) / VIA_PITCH))]
+    rows = [BUS[0] + 0.3 + ARRAY_PITCH * row for row in range(8)]
+    for via in (VIA3, VIA4):
+        via_array(top, via, columns, rows)
 
-    # out bus
-    rect(top, TOPMETAL1, PITCH + 2.6, BUS[0], fixed_middle + 7.0, BUS[1])
+    # out bus, into the fixed MIM's top plate
+    rect(top, TOPMETAL1, PITCH + UNIT_MIM[0] + 1.0, OUT_BUS[0], FIXED_MIM[0] + 2.0, OUT_BUS[1])
 
-    label(top, "out", TOPMETAL1, PITCH * 8, sum(BUS) / 2)
-    label(top, "vdd", METAL1, driver_left + 3.0, sum(DRIVER_VDD) / 2)
-    label(top, "vss", METAL1, sum(STRAP) / 2, sum(RAIL) / 2)
+    label(top, "out", TOPMETAL1, PITCH * 8, sum(OUT_BUS) / 2)
+    label(top, "vdd", METAL1, DRIVER_X + 3.0, sum(DRIVER_VDD) / 2)
+    label(top, "vss", METAL1, sum(STRAP) / 2, sum(BUS) / 2)
+    label(top, "vss", METAL1, RIGHT_END - 0.6, sum(BUS) / 2)
 
     library.add(top, *top.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
