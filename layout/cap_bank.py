@@ -16,9 +16,10 @@ PITCH = 9.4
 # Bit lines on Metal3 under the vss bus, one a net
 LINES = ["gate0", "gate1", "gate2", "gate3", "pullup0", "pullup1", "pullup2", "pullup3"]
 
-# vss bus on Metal1 to Metal3, with pins at both ends
-BUS = (7.0, 11.0)
-BUS_VIA_ROWS = [8.45 + 0.48 * row for row in range(5)]
+# vss bus on Metal1, Metal2, Metal3 and Metal5, with Metal4 islands between the stubs and pins at both ends
+BUS = (5.0, 11.0)
+BUS_VIA_ROWS = [5.45 + 0.48 * row for row in range(11)]
+ISLAND = (1.2, 7.8)
 VIA = 0.19
 VIA_PITCH = 0.41
 ARRAY_PITCH = 0.48
@@ -29,8 +30,8 @@ PULLUP_STUB_X = 8.6
 SWITCH = (2.6, 11.3)
 SWITCH_HEIGHT = 5.25
 SOURCE_METAL = ((1.3, 2.83), (3.69, 5.2))
-DRAIN_PLATE = (2.45, 11.3, 4.55, 16.6)
-DRAIN_VIA_COLUMNS = [2.7 + ARRAY_PITCH * column for column in range(4)]
+DRAIN_PLATE = (2.0, 11.3, 4.9, 16.6)
+DRAIN_VIA_COLUMNS = [2.25 + ARRAY_PITCH * column for column in range(6)]
 DRAIN_VIA_ROWS = [11.5 + VIA_PITCH * row for row in range(13)]
 UNIT_MIM = (1.3, 11.9)
 UNIT_SIDE = 4.9
@@ -88,6 +89,15 @@ def via_array(cell, layer, columns, rows):
             square(cell, layer, x, y, VIA)
 
 
+def via_clusters(cell, layer, left, right, rows, pitch=2.0):
+    """Three columns of vias every pitch um. Magic merges an unbroken via array into one contact
+    with a single node, which hides the metal running in parallel, so arrays are broken up."""
+    x = left
+    while x + 2 * VIA_PITCH <= right:
+        via_array(cell, layer, [x + VIA_PITCH * column for column in range(3)], rows)
+        x += pitch
+
+
 def stack(cell, x, y, top_layer):
     """Single vias from Metal1 up to Metal2, Metal3 or Metal4 at one point, with pads."""
     vias = [(VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4)]
@@ -97,7 +107,7 @@ def stack(cell, x, y, top_layer):
 
 
 def line_y(name):
-    return 0.55 + 0.8 * LINES.index(name)
+    return -1.45 + 0.8 * LINES.index(name)
 
 
 def unit_names():
@@ -130,8 +140,8 @@ def unit_tile(parts):
 
     # drain: a column of Via1 along the strip, then via arrays through Metal2 to Metal4 onto the MIM's Metal5
     drain_x = x_switch + 0.66
-    rect(tile, METAL1, drain_x - 0.105, y_switch, drain_x + 0.105, top)
-    via_array(tile, VIA1, [drain_x], [y_switch + 0.22 + VIA_PITCH * row for row in range(12)])
+    rect(tile, METAL1, drain_x - 0.105, y_switch, drain_x + 0.105, top + 0.1)
+    via_array(tile, VIA1, [drain_x], [y_switch + 0.2 + VIA_PITCH * row for row in range(13)])
     for metal in (METAL2, METAL3, METAL4):
         rect(tile, metal, *DRAIN_PLATE)
     for via in (VIA2, VIA3, VIA4):
@@ -312,9 +322,15 @@ def build(path):
     # vss bus, stitched on every tile and under the fixed MIM
     for metal in (METAL1, METAL2, METAL3):
         rect(top, metal, STRAP[0], BUS[0], RIGHT_END, BUS[1])
-    stitch = [STRAP[0] + 0.4 + VIA_PITCH * column for column in range(int((RIGHT_END - STRAP[0] - 0.8) / VIA_PITCH))]
+    rect(top, METAL5, STRAP[0], BUS[0], RIGHT_END, BUS[1] - 0.1)
     for via in (VIA1, VIA2):
-        via_array(top, via, stitch, BUS_VIA_ROWS)
+        via_clusters(top, via, STRAP[0] + 0.4, RIGHT_END - 0.4, BUS_VIA_ROWS)
+    islands = [(STRAP[0] + 0.4, -0.3)] + [(index * PITCH + ISLAND[0], index * PITCH + ISLAND[1])
+                                          for index in range(len(ORDER))]
+    for left, right in islands:
+        rect(top, METAL4, left, BUS[0], right, BUS[1] - 0.1)
+        for via in (VIA3, VIA4):
+            via_clusters(top, via, left + 0.3, right - 0.3, BUS_VIA_ROWS)
 
     # Each drain is labelled with its schematic name, because the units of a bit are
     # interchangeable and the extracted netlist would otherwise name them by position.
@@ -364,18 +380,18 @@ def build(path):
     fixed_right = FIXED_MIM[0] + FIXED_SIDE + 0.6
     rect(top, METAL5, fixed_left, BUS[0], fixed_right, FIXED_MIM[1])
     rect(top, METAL4, fixed_left, BUS[0], fixed_right, BUS[1])
-    columns = [fixed_left + 0.3 + VIA_PITCH * column for column in range(int((fixed_right - fixed_left - 0.6) / VIA_PITCH))]
-    rows = [BUS[0] + 0.3 + ARRAY_PITCH * row for row in range(8)]
+    rows = [BUS[0] + 0.3 + ARRAY_PITCH * row for row in range(12)]
     for via in (VIA3, VIA4):
-        via_array(top, via, columns, rows)
+        via_clusters(top, via, fixed_left + 0.3, fixed_right - 0.3, rows)
 
     # out bus, into the fixed MIM's top plate
     rect(top, TOPMETAL1, PITCH + UNIT_MIM[0] + 1.0, OUT_BUS[0], FIXED_MIM[0] + 2.0, OUT_BUS[1])
 
     label(top, "out", TOPMETAL1, PITCH * 8, sum(OUT_BUS) / 2)
     label(top, "vdd", METAL1, DRIVER_X + 3.0, sum(DRIVER_VDD) / 2)
-    label(top, "vss", METAL1, sum(STRAP) / 2, sum(BUS) / 2)
+    # Magic keeps the first of two equal labels as the port, so the pin beside the fixed MIM comes first.
     label(top, "vss", METAL1, RIGHT_END - 0.6, sum(BUS) / 2)
+    label(top, "vss", METAL1, sum(STRAP) / 2, sum(BUS) / 2)
 
     library.add(top, *top.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
