@@ -5,7 +5,7 @@ NGSPICE_SHARE := $(shell dirname $$(command -v ngspice))/../share/ngspice/script
 COSIM := build/cosim
 RTL := tb/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
 
-.PHONY: all deps cosim model gmid calibrate stability layout layout-png crossings signoff datasheet test clean
+.PHONY: all deps cosim model gmid calibrate stability layout layout-png crossings resistance signoff datasheet test clean
 
 all: cosim layout
 
@@ -63,6 +63,22 @@ stability: deps layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: deps
 	$(PYTHON) -m trivane.crossings
+
+# series resistance of the RF branches from a wire-resistance extraction, outside CI
+GAIN := signoff sim benches/resistance.toml gain --corner
+NO_WIRES := -D bank_wires=c -D core_wires=c
+
+resistance: deps layout
+	mkdir -p build/resistance
+	signoff extract benches/resistance.toml cap_bank lna_core
+	$(GAIN) slow_hot $(NO_WIRES) > build/resistance/gain_none_slow_hot.log
+	$(GAIN) slow_hot -D core_wires=c > build/resistance/gain_bank_slow_hot.log
+	$(GAIN) slow_hot -D bank_wires=c > build/resistance/gain_core_slow_hot.log
+	$(GAIN) slow_hot > build/resistance/gain_both_slow_hot.log
+	$(GAIN) fast_cold $(NO_WIRES) > build/resistance/gain_none_fast_cold.log
+	$(GAIN) fast_cold > build/resistance/gain_both_fast_cold.log
+	$(PYTHON) -m trivane.resistance build/extracted/cap_bank.spice build/extracted/lna_core.spice \
+		build/resistance doc/resistance.rst
 
 signoff: deps cosim model layout
 	signoff run signoff/trivane.toml
