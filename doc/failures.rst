@@ -212,3 +212,43 @@ In the .ac and .noise block runs for the model, the comparator's wake latch coul
 way at the operating point. At slow_cold and fast_cold it came out cleared, so the det pin
 showed 73 fF instead of 0.53 pF and the hold-node noise estimate doubled (210 uV against 78 uV
 at slow_cold). Those runs now hold force high, which sets the latch as in a calibration.
+
+Off switch drains above 1.5 V at strong signals
+-----------------------------------------------
+Each off drain was pulled up to vdd and swung with out through its unit MIM, so at fast_cold
+the largest off drain reached 1.449 V with the -30 dBm tone and 1.725 V at -20 dBm, against the
+kit's 1.5 V for lv devices. The drains now rest at 5/9 of vdd from a divider of nine rhigh
+segments held by a 3.1 pF MIM, which each bit driver passes when its bit is off. A fixed-code
+deck of the whole circuit (extracted pair, fast_cold, code 12, -20 dBm) reads the off drains
+between 0.35 and 1.12 V, and 0.93 to 1.71 V with the level returned to vdd
+(tests/faults/strong_pullup_level_vdd.patch).
+
+Mid level too weak through one pmos
+-----------------------------------
+The first mid-level driver was an inverter whose pmos source sat at the level. With its body
+at vdd and only about 0.55 V of gate drive, a 4 um pmos was 17 kohm on at slow_hot and
+171 kohm at slow_cold, and the level sagged by up to 0.2 V over a code sweep as the drains drew
+their charge from the hold MIM, which weakened the pmos further. In a sweep of the bank alone
+at 100 ns a code with out swinging 0.17 V (schematic, slow_hot), a drain of bit 2 took 23 ns
+to come within 2 % of its level after turning off, and 49 ns when all fifteen units turned
+off at once. The level is now passed by a transmission gate (16 um pmos and 8 um nmos), whose
+nmos is strongest while the drain is still low, and the hold MIM is 3.1 pF. The same sweep
+settles every drain within 2 % in 7 to 11 ns, and in 24 ns after the final step to code 6,
+which turns eleven units off at once.
+
+Via arrays hidden from the resistance extraction
+------------------------------------------------
+The first wire-resistance extraction of the new bank (make resistance) gave the fixed MIM
+4.0 ohm to vss, although its return was strapped by arrays of several hundred vias. Magic
+merges an unbroken via array into one contact with a single node, and a test strip showed
+that Metal1 and Metal2 stitched along their whole length read as Metal1 alone. The bank's via
+arrays are now drawn as clusters of three columns every 2 um, and the fixed MIM reads 0.25 ohm.
+Magic also keeps only the first of two vss labels as the port, so the label beside the fixed
+MIM is drawn first.
+
+Unit returns near the 10 % bound
+--------------------------------
+With a 4 um vss bus on Metal1 to Metal3, the unit farthest from the vss pin read 4.83 ohm from
+its MIM to vss (make resistance), against 4.8 ohm, a tenth of the switch's 47.6 ohm at
+fast_cold. The bus is now 6 um on Metal1, Metal2, Metal3 and Metal5 with Metal4 islands between
+the bit stubs, the drain via arrays are larger, and the worst unit reads 3.84 ohm.
