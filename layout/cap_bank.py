@@ -284,14 +284,16 @@ def hold(cell, parts):
     rect(cell, METAL1, HOLD_MIM[0] - 18.0, VSS_ROUTE[0], strap_x + 0.5, VSS_ROUTE[1])
 
 
-def dummy(cell, x):
+def dummy(cell, parts, x):
     """Drain, gate and pull-up onto the bus, top plate onto the bottom plate."""
     rect(cell, METAL2, x + DRAIN_PLATE[0], BUS[1] - 0.1, x + DRAIN_PLATE[2], DRAIN_PLATE[1] + 0.1)
     for stub_x in (GATE_STUB_X, PULLUP_STUB_X):
         rect(cell, METAL4, x + stub_x - 0.15, BUS[1] - 0.7, x + stub_x + 0.15, BUS[1] + 0.05)
         square(cell, VIA3, x + stub_x, BUS[1] - 0.5, VIA)
     mim_x, mim_y = x + UNIT_MIM[0], UNIT_MIM[1]
-    return mim_x, mim_y
+    rect(cell, TOPMETAL1, mim_x + 3.9, mim_y + 1.4, mim_x + 7.4, mim_y + 3.4)
+    place(cell, parts["via5t"], mim_x + 6.45, mim_y + 2.4)
+    rect(cell, METAL5, mim_x + 5.4, mim_y + 2.09, mim_x + 6.76, mim_y + 2.71)
 
 
 def build(path):
@@ -338,10 +340,7 @@ def build(path):
         x = index * PITCH
         place(top, tile, x, 0)
         if bit == "dummy":
-            mim_x, mim_y = dummy(top, x)
-            rect(top, TOPMETAL1, mim_x + 3.9, mim_y + 1.4, mim_x + 7.4, mim_y + 3.4)
-            place(top, parts["via5t"], mim_x + 6.45, mim_y + 2.4)
-            rect(top, METAL5, mim_x + 5.4, mim_y + 2.09, mim_x + 6.76, mim_y + 2.71)
+            dummy(top, parts, x)
         else:
             for stub_x, line in ((GATE_STUB_X, f"gate{bit}"), (PULLUP_STUB_X, f"pullup{bit}")):
                 rect(top, METAL4, x + stub_x - 0.15, line_y(line) - 0.145, x + stub_x + 0.15, BUS[1] + 0.05)
