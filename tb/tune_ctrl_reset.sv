@@ -1,4 +1,4 @@
-// Reset test of tune_ctrl: counts output bits that are X or Z once rst_n is released
+// Reset test of tune_ctrl: counts output and register bits that are X or Z once rst_n is released
 `timescale 1ns / 1ps
 
 module tune_ctrl_reset;
@@ -21,6 +21,7 @@ module tune_ctrl_reset;
 
     integer seed = 7;
     int     unknown_outputs = 0;
+    int     unknown_registers = 0;
     int     samples = 0;
 
     tune_ctrl dut (
@@ -54,6 +55,22 @@ module tune_ctrl_reset;
         samples++;
     endtask
 
+    // Every register of tune_ctrl, read through the hierarchy, because a register whose
+    // reset is missing can stay hidden behind a later load (best is forced to code 0 at
+    // cycle 5 before any output shows it).
+    task automatic count_unknown_registers();
+        logic [20:0] registers;
+        registers = {dut.en_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
+                     dut.sweep_on, dut.arm_q, dut.force_q, dut.done_q};
+        for (int bit_index = 0; bit_index < $bits(registers); bit_index++) begin
+            if ($isunknown(registers[bit_index])) unknown_registers++;
+        end
+        if (unknown_registers > 0)
+            $display("%0d unknown register bits after reset: en_sync %b busy %b cycle %b sweep_code %b best %b sweep_on %b arm_q %b force_q %b done_q %b",
+                     unknown_registers, dut.en_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
+                     dut.sweep_on, dut.arm_q, dut.force_q, dut.done_q);
+    endtask
+
     // en high long enough for a whole sweep, then shorter pulses, with manual over part of one
     function automatic logic en_at(input int cycle);
         return (cycle >= 2 && cycle < 46) || (cycle >= 52 && cycle < 80) || (cycle >= 84 && cycle < 95);
@@ -83,6 +100,7 @@ module tune_ctrl_reset;
         rst_n = 1'b1;
         #1;
         count_unknown("just after rst_n rose");
+        count_unknown_registers();
 
         for (int cycle = 0; cycle < CheckedCycles; cycle++) begin
             @(posedge clk);
@@ -99,6 +117,7 @@ module tune_ctrl_reset;
 
         $display("%0d samples of 10 output bits", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_registers = %0d", unknown_registers);
         $finish;
     end
 

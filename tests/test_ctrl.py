@@ -1,3 +1,6 @@
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -76,3 +79,33 @@ def test_fatal_bench_fails(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
         run("bench", tmp_path, tmp_path)
+
+
+def assigned_registers(rtl_text):
+    """Names that the RTL assigns with <= inside an always_ff block."""
+    names = set()
+    for block in re.findall(r"always_ff.*?\n    end\n", rtl_text, re.S):
+        for line in block.splitlines():
+            names.update(re.findall(r"(?:^|\bbegin\b|\belse\b|\)|;)\s*(\w+)\s*<=", line))
+    return names
+
+
+def test_reset_test_reads_every_register():
+    rtl = (ROOT / "rtl/tune_ctrl.sv").read_text()
+    bench = (ROOT / "tb/tune_ctrl_reset.sv").read_text()
+    checked = set(re.findall(r"dut\.(\w+)", re.search(r"registers = \{(.*?)\};", bench, re.S).group(1)))
+    assert assigned_registers(rtl) == checked
+    assert "best" in checked
+
+
+def test_missing_reset_of_best_is_caught(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    shutil.copytree(ROOT / "tb", tmp_path / "tb")
+    patch = subprocess.run(["patch", "-p1", "-i", str(CASES / "ctrl_best_reset_removed.patch")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    assert run("reset", tmp_path, tmp_path) > 0
+    log = (tmp_path / "tune_ctrl_reset.log").read_text()
+    # the outputs alone would not show it
+    assert "unknown_outputs = 0" in log
+    assert read_count(log, "unknown_registers") == 4

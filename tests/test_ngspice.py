@@ -51,3 +51,12 @@ def test_bench_failure_exits_one_with_its_reason(capsys):
     with pytest.raises(SystemExit) as stop:
         run_bench(lambda: 0, "calibrate")
     assert stop.value.code == 0
+
+
+def test_fallback_to_transient_operating_point_fails():
+    text = (CASES / "tran_op_fallback.log").read_text()
+    with pytest.raises(SimulationError, match="transient one"):
+        parse_log(text)
+    # the same log without the fallback lines is read
+    kept = "\n".join(line for line in text.splitlines() if "Transient op" not in line)
+    assert parse_log(kept)["fixed_swing_code11"] == pytest.approx(0.112)

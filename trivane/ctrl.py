@@ -11,12 +11,12 @@ BENCHES = {
     "bench": {
         "top": "tune_ctrl_bench",
         "sources": ["rtl/tune_ctrl.sv", "tb/gain_comparator_model.sv", "tb/tune_ctrl_bench.sv"],
-        "figure": "failures",
+        "figures": ["failures"],
     },
     "reset": {
         "top": "tune_ctrl_reset",
         "sources": ["rtl/tune_ctrl.sv", "tb/tune_ctrl_reset.sv"],
-        "figure": "unknown_outputs",
+        "figures": ["unknown_outputs", "unknown_registers"],
     },
 }
 
@@ -58,7 +58,8 @@ def run(name, root, run_folder):
     sys.stderr.write(simulation.stderr)
     if simulation.returncode != 0:
         raise SimulationError(f"vvp failed with exit code {simulation.returncode}")
-    return read_count(simulation.stdout, bench["figure"])
+    counts = [read_count(simulation.stdout, figure) for figure in bench["figures"]]
+    return sum(counts)
 
 
 def main(argv=None):

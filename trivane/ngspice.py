@@ -73,6 +73,10 @@ def parse_log(text, where="log"):
         if lower.startswith("error") or "fatal" in lower or "simulation(s) aborted" in lower \
                 or "timestep too small" in lower or MEASURE_FAILED.search(stripped):
             raise SimulationError(f"{where}: {stripped}")
+        # ngspice falls back to a transient operating point when gmin and source
+        # stepping fail, and goes on from a state that latches may not reach
+        if "transient op started" in lower:
+            raise SimulationError(f"{where}: the operating point failed and ngspice fell back to a transient one")
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
