@@ -32,7 +32,8 @@ xinv_off_p detoff deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * M2R has its gate on vdd like the core cascode and M1R takes its gate from the
 * top drain, a wide-swing arrangement that needs only one VGS of headroom at
 * iref. It still works at 1.08 V and -40 C, and M1R then sees M1's own VDS.
-xm2r iref vdd midr vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
+* M2R takes its body on midr, as M2 does in its isolated p-well.
+xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 
 * reference node filter

@@ -2,20 +2,36 @@
 
 .subckt lna_core gate src out vbias vdd vss
 
-* input transistor
+* input transistor, six RF cells of five fingers
 * gm/ID 9.3, ID/W 30 uA/um, fT 28 GHz from build/gmid tt nmos L0.13, so 100 um
 * carries 3 mA. Fingers of 3.333 um let the bias replica be one identical finger.
-xm1 mid g1 src vss sg13_lv_nmos w=100u l=0.13u ng=30 as=20p ad=19p ps=118.67u pd=111.4u
+* The RF model adds about 40 ohm of gate resistance for each instance whatever
+* its fingers, so six cells in parallel keep it near 7 ohm and its NF cost
+* near 0.2 dB (0.9 dB as one cell).
+xm1a mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm1b mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm1c mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm1d mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm1e mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm1f mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 
-* cascode
+* cascode, six RF cells of five fingers in an isolated p-well
 * Same size and current density as M1, which puts the mid node pole near
-* gm/C = 30 GHz and lets the replica copy both devices.
-xm2 out vdd mid vss sg13_lv_nmos w=100u l=0.13u ng=30 as=20p ad=19p ps=118.67u pd=111.4u
+* gm/C = 30 GHz and lets the replica copy both devices. Each cell sits above
+* its M1 cell. The body is on mid, so a strong tone that lifts out to 1.85 V
+* leaves VDB near 1.3 V, inside the kit's 1.6 V.
+xm2a out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm2b out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm2c out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm2d out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm2e out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
+xm2f out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 
 * gate-source extension
 * 360 fF with about 170 fF from M1 resonates with Lg 9.5 nH and Ls 0.6 nH at
 * 2.44 GHz, and leaves wT Ls near 35 ohm so the coil loss makes up 50 ohm.
-xcex g1 src cap_cmim w=15.5u l=15.5u
+* Its bottom plate is on g1, so Cex, Cin and the gate feed share one Metal5 plane.
+xcex src g1 cap_cmim w=15.5u l=15.5u
 
 * DC block and gate bias
 * Cin is 2 pF, four times the gate capacitance, so it raises the input

@@ -52,7 +52,7 @@ set num_threads=1
 * operating point
 op
 let idd_ma = -1000*i(vdd)
-let core_ma = 1000*@n.xcore.xm1.nsg13_lv_nmos[ids]
+let core_ma = 1000*(@n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids] + @n.xcore.xm1c.nsg13_lv_nmos[ids] + @n.xcore.xm1d.nsg13_lv_nmos[ids] + @n.xcore.xm1e.nsg13_lv_nmos[ids] + @n.xcore.xm1f.nsg13_lv_nmos[ids])
 let vbias_v = v(vbias)
 let vmid_v = v(xcore.mid)
 let vmidr_v = v(xbias.xloop.midr)
