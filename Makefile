@@ -39,11 +39,13 @@ build/model/trivane_model.osdi: model/trivane_model.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# drawn blocks, from the kit's PCells
+# drawn blocks, from the kit's PCells, and lna_core's extracted netlist with its RF fingers merged
 layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
+	signoff extract layout/extract.toml lna_core
+	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice
 
 # the layout pictures in doc/
 layout-png: layout

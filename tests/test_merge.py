@@ -1,0 +1,115 @@
+import re
+
+import pytest
+
+from layout.lna_core import RF_DEVICES, RfDevice
+from layout.merge import MergeError, main, merge
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+FINGERS = (CASES / "merge_fingers.spice").read_text()
+DEVICES = (
+    RfDevice("xm1", drain="mid", gate="g1", source="src", body="vss", cells=2, fingers=2),
+    RfDevice("xm2", drain="out", gate="vdd", source="mid", body="mid", cells=1, fingers=3),
+)
+
+
+def mos_lines(text):
+    return {line.split()[0]: line for line in text.splitlines() if "sg13_lv_nmos" in line}
+
+
+def parameters(line):
+    return dict(word.split("=", 1) for word in line.split() if "=" in word)
+
+
+def number(text):
+    scale = {"p": 1e-12, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]]
+
+
+def test_fingers_become_the_drawn_cells():
+    devices = mos_lines(merge(FINGERS, DEVICES))
+    assert sorted(devices) == ["X8", "xm1a", "xm1b", "xm2a"]
+    for name, nets in (("xm1a", "mid g1 src vss"), ("xm1b", "mid g1 src vss"), ("xm2a", "out vdd mid mid")):
+        assert " ".join(devices[name].split()[1:5]) == nets
+        assert parameters(devices[name])["rfmode"] == "1"
+    assert parameters(devices["xm1a"])["ng"] == "2"
+    assert number(parameters(devices["xm1a"])["w"]) == pytest.approx(6.66e-6)
+    assert parameters(devices["xm2a"])["ng"] == "3"
+    assert number(parameters(devices["xm2a"])["w"]) == pytest.approx(9.99e-6)
+    assert parameters(devices["xm1a"])["pre_layout"] == "0"
+
+
+def test_junctions_follow_the_nets_whichever_way_a_finger_is_written():
+    # mid holds 1 + 7 + 1 + 1 pF and src 2 + 3 + 1 + 1 pF, shared by two cells
+    cell = parameters(mos_lines(merge(FINGERS, DEVICES))["xm1a"])
+    assert number(cell["ad"]) == pytest.approx(5e-12)
+    assert number(cell["as"]) == pytest.approx(3.5e-12)
+    assert number(cell["pd"]) == pytest.approx((4 + 9 + 4 + 4) / 2 * 1e-6)
+    assert number(cell["ps"]) == pytest.approx((5 + 6 + 4 + 4) / 2 * 1e-6)
+
+
+def test_every_other_line_is_kept_as_written():
+    merged = merge(FINGERS, DEVICES)
+    for line in ("X2 vdd vss cap_cmim l=36.5u w=36.5u", "Cw0 g1 src 2.5e-15", "Cw1 mid out 1.2e-14",
+                 "Rfloat0 net_n3 0 1e15", ".subckt lna_core gate src out vbias vdd vss", ".ends lna_core",
+                 "X8 vbias vss vss vss sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.13u pre_layout=0"):
+        assert line in merged.splitlines()
+    assert not re.search(r"^X[013-7] ", merged, re.MULTILINE)
+
+
+def test_missing_finger_fails():
+    with pytest.raises(MergeError, match="xm2: 2 fingers found where the layout draws 3"):
+        merge(FINGERS.replace("X7 out vdd mid mid", "X7 out vdd mid vss"), DEVICES)
+
+
+def test_fingers_that_do_not_divide_into_the_cells_fail():
+    three_cells = (DEVICES[0], RfDevice("xm2", drain="out", gate="vdd", source="mid", body="mid", cells=2, fingers=1))
+    with pytest.raises(MergeError, match="3 fingers .* do not divide into 2 cells"):
+        merge(FINGERS, three_cells)
+
+
+def test_device_with_no_finger_fails():
+    with pytest.raises(MergeError, match="no finger of xm3"):
+        merge(FINGERS, DEVICES + (RfDevice("xm3", drain="out", gate="g1", source="vss", body="vss", cells=1, fingers=1),))
+
+
+def test_fingers_of_unequal_width_fail():
+    with pytest.raises(MergeError, match="differ in w"):
+        merge(FINGERS.replace("X3 mid g1 src vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3.33u",
+                              "X3 mid g1 src vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2.5u"), DEVICES)
+
+
+def test_garbled_netlists_fail():
+    with pytest.raises(MergeError, match="cannot read the number"):
+        merge(FINGERS.replace("ad=3p", "ad=three"), DEVICES)
+    with pytest.raises(MergeError, match="has no as"):
+        merge(FINGERS.replace("as=7p ", ""), DEVICES)
+    with pytest.raises(MergeError, match="four nets"):
+        merge(FINGERS.replace("X5 out vdd mid mid", "X5 out vdd mid"), DEVICES)
+    with pytest.raises(MergeError, match="no .subckt"):
+        merge("* nothing here\n", DEVICES)
+    with pytest.raises(MergeError, match="no .ends"):
+        merge(FINGERS.replace(".ends lna_core", ""), DEVICES)
+
+
+def test_command_merges_the_drawn_core(tmp_path):
+    lines = [".subckt lna_core gate src out vbias vdd vss"]
+    for device in RF_DEVICES:
+        for index in range(device.cells * device.fingers):
+            drain, source = (device.drain, device.source) if index % 2 else (device.source, device.drain)
+            lines.append(f"X{device.name}{index} {drain} {device.gate} {source} {device.body} sg13_lv_nmos "
+                         "ad=0.65p pd=3.72u as=0.65p ps=3.72u w=3.33u l=0.13u pre_layout=0")
+    lines += ["Cw0 g1 mid 9e-15", ".ends lna_core"]
+    source, target = tmp_path / "magic.spice", tmp_path / "rf" / "lna_core.spice"
+    source.write_text("\n".join(lines) + "\n")
+    assert main([str(source), str(target)]) == 0
+    devices = mos_lines(target.read_text())
+    assert len(devices) == sum(device.cells for device in RF_DEVICES) == 12
+    assert all(parameters(line)["ng"] == "5" for line in devices.values())
+
+
+def test_command_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(MergeError, match="no such netlist"):
+        main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")])
+    with pytest.raises(MergeError, match="usage"):
+        main([])
