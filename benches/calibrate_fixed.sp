@@ -26,7 +26,11 @@ vb3 b3 0 0
 
 xrf rfin out iref en low low b0 b1 b2 b3 low low low better vdd 0 trivane_rf
 
-.option method=trap klu
+* The operating point starts with gmin stepping, which it needed at every corner anyway.
+* A direct first step from 0 V meets nodes that reach DC only through a coil or off
+* transistors (src through Ls and M1, the idle comparator's hold node), and KLU stopped
+* there on a zero pivot ('singular matrix: check node xrf.src' at fast_cold).
+.option method=trap klu noopiter
 .save v(out)
 .csparam vdd_level={vdd}
 

@@ -76,6 +76,11 @@ let s11_db = db(2*v(in) - 1)
 let code = best_code
 print code gain_db s11_db
 
+* worst S11 over the band at the chosen code
+ac lin 79 2.402g 2.480g
+let s11_band_db = vecmax(db(2*v(in) - 1))
+print s11_band_db
+
 noise v(out) vrf lin 1 2.44g 2.44g 1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db

@@ -132,4 +132,4 @@ Layout
 .. image:: lna_core_layout.png
 .. image:: cap_bank_layout.png
 
-lna_core covers 5,120 um2 and cap_bank 9,274 um2.
+lna_core covers 7,361 um2 and cap_bank 9,274 um2 (``signoff run signoff/lna_core.toml --only drc,lvs``).

@@ -212,3 +212,31 @@ In the .ac and .noise block runs for the model, the comparator's wake latch coul
 way at the operating point. At slow_cold and fast_cold it came out cleared, so the det pin
 showed 73 fF instead of 0.53 pF and the hold-node noise estimate doubled (210 uV against 78 uV
 at slow_cold). Those runs now hold force high, which sets the latch as in a calibration.
+
+Gate resistance of the RF model on one 30-finger device
+-------------------------------------------------------
+With rfmode=1 the kit's lv MOS card adds its 40 ohm rgo once an instance, whatever ng, so M1
+as one 100 um device showed 42.6 ohm of gate input resistance and the NF rose from 2.04 to
+2.92 dB at tt and from 2.50 to 3.43 dB at slow_hot (benches/core.sp, schematic). Magic's
+extraction split the drawn device into 30 single fingers, which hid the loss. M1 and M2 are now
+six rfnmos cells of five fingers each, the NF cost is 0.18 dB at tt and 0.20 dB at slow_hot on the
+schematic, and the extracted netlist puts Magic's fingers back into the drawn cells
+(layout/merge.py).
+
+Metal5 space beside the g1 plane
+--------------------------------
+The first rfnmos layout left the g1 Metal5 plane 0.3 um from the src bus on Metal5. The plane
+joins Cex's bottom plate, so it counts as wider than 5 um and M5.f asks for 0.6 um along a run
+of more than 10 um (signoff/lna_core.toml, drc). The gate column stacks and the plane now end
+0.7 um below the src bus.
+
+Singular matrix at src in the fixed-code transient
+--------------------------------------------------
+calibrate_fixed.sp logged 'singular matrix: check node xrf.src' at fast_cold before gmin
+stepping. Its operating point starts from 0 V with the tone on, the detector and comparator off
+and KLU as the solver. At that first step src reaches DC only through Ls and through M1's off
+fingers, and KLU met a zero pivot there. A 1 Gohm resistor from src to ground moved the warning
+to out, and other netlists and corners showed it at vbias, the comparator's hold node or an
+internal node of the RF model. Every corner needed gmin stepping to converge anyway, so the deck
+now starts the operating point with it (noopiter). The codes' swings are unchanged (0.367158 V
+at code 12, fast_cold, with and without it).

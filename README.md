@@ -114,7 +114,7 @@ crossings` runs the crossings of doc/crossings.rst.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um (30 fingers), L = 0.13 um, 3 mA; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 5,120 um2 |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um, each six RF cells of five 3.333 um fingers, L = 0.13 um, 3 mA; M2 in an isolated p-well with its body on mid; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 7,361 um2 |
 | lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
 | cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches and driven pull-ups; drawn, 9,274 um2 |
 | env_detector | circuits/env_detector.spice | 16 um source follower, 0.5 pF hold, 10 uA sink, two-section RC filter |
@@ -122,6 +122,15 @@ crossings` runs the crossings of doc/crossings.rst.
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
 | trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
 | tune_ctrl | rtl/tune_ctrl.sv, flow/ | sweep controller in SystemVerilog, run in ngspice through d_cosim; 151 cells on ihp-sg13g2 through the stock OpenROAD flow |
+
+M1 and M2 use the kit's RF model (rfmode=1), which adds about 40 ohm of gate resistance to
+each instance whatever its fingers, so each transistor is six cells in parallel. Magic writes a
+drawn RF transistor finger by finger, which would count that resistance once a finger, so `make
+layout` also writes our own extracted netlist of lna_core (build/rf/lna_core.spice):
+layout/merge.py puts Magic's fingers back into the cells that layout/lna_core.py declares, with
+all of Magic's wiring capacitance kept. Every configuration names it as lna_core's `extracted`
+netlist, and signoff checks it against the schematic and Magic's capacitance. The helper
+configuration layout/extract.toml gives Magic's own extraction for the merge.
 
 ## Calibration sequence
 
@@ -146,7 +155,7 @@ arm and force are launched on falling edges so they are steady through each high
 | rtl/, tb/ | tune_ctrl.sv, its one-vector d_cosim wrapper, the self-checking Icarus bench with its behavioural gain and comparator model, and the reset test |
 | flow/ | the ORFS configuration, SDC and the script that runs the flow and prints route violations and slack at the slow and fast corners |
 | trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate and threshold benches |
-| layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the own LU.b and wide-line measure, the layout pictures |
+| layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the merge of lna_core's extracted fingers into its RF cells, the own LU.b and wide-line measure, the layout pictures |
 | signoff/ | trivane.toml, the locked limits and pending |
 | doc/ | datasheet, design review, design failures and crossings |
 | tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
