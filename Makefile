@@ -44,6 +44,7 @@ layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
+	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice
 	signoff extract layout/extract.toml lna_core
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice
 

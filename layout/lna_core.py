@@ -24,20 +24,19 @@ class RfDevice:
     fingers: int
 
 
-# Read by layout.merge, which puts Magic's single fingers back into these cells
-RF_DEVICES = (
-    RfDevice("xm1", drain="mid", gate="g1", source="src", body="vss", cells=6, fingers=5),
-    RfDevice("xm2", drain="out", gate="vdd", source="mid", body="mid", cells=6, fingers=5),
-)
 CELLS = 6
 FINGERS = 5
+
+# Read by layout.merge, which puts Magic's single fingers back into these cells
+RF_DEVICES = (
+    RfDevice("xm1", drain="mid", gate="g1", source="src", body="vss", cells=CELLS, fingers=FINGERS),
+    RfDevice("xm2", drain="out", gate="vdd", source="mid", body="mid", cells=CELLS, fingers=FINGERS),
+)
 
 # rfnmos cell of five 3.33 um fingers, as the PCell draws it from its lower left corner.
 # Neighbours overlap by the 0.38 um pSD ring, so their guard rings and contacts coincide.
 CELL_WIDTH = 5.61
-CELL_HEIGHT = 5.40
 CELL_PITCH = 5.23
-STRIP_X = (1.19, 4.42)
 STRIP_Y = 1.40
 STRIP_PITCH = 0.52
 STRIPS = FINGERS + 1
@@ -99,6 +98,7 @@ RB_ORIGIN = (-36.5, -28.0)
 VIA_CUT = (0.19, 0.22, 0.06)
 VIA_ARRAY_CUT = (0.19, 0.29, 0.06)
 TOPVIA_CUT = (0.42, 0.42, 0.42)
+GRID = 0.005
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -107,6 +107,10 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 def place(cell, part, x, y, rotation=0):
     cell.add(gdstk.Reference(part, (x, y), rotation=rotation))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def cuts(cell, layer, x1, y1, x2, y2, cut, columns=None):
@@ -119,8 +123,8 @@ def cuts(cell, layer, x1, y1, x2, y2, cut, columns=None):
         across = min(across, columns)
     if across < 1 or down < 1:
         raise ValueError(f"no cut fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
-    left = (x1 + x2 - across * pitch + space) / 2
-    bottom = (y1 + y2 - down * pitch + space) / 2
+    left = snap((x1 + x2 - across * pitch + space) / 2)
+    bottom = snap((y1 + y2 - down * pitch + space) / 2)
     for column in range(across):
         for row in range(down):
             x, y = left + column * pitch, bottom + row * pitch
