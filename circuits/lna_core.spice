@@ -6,7 +6,7 @@
 * gm/ID 9.3, ID/W 30 uA/um, fT 28 GHz from build/gmid tt nmos L0.13, so 100 um
 * carries 3 mA. Fingers of 3.333 um let the bias replica be one identical finger.
 * The RF model adds about 40 ohm of gate resistance for each instance whatever
-* its fingers, so six cells in parallel keep it near 7 ohm and its NF cost
+* its fingers, so six cells in parallel keep it near 8 ohm and its NF cost
 * near 0.2 dB (0.9 dB as one cell).
 xm1a mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm1b mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
@@ -18,8 +18,8 @@ xm1f mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=2
 * cascode, six RF cells of five fingers in an isolated p-well
 * Same size and current density as M1, which puts the mid node pole near
 * gm/C = 30 GHz and lets the replica copy both devices. Each cell sits above
-* its M1 cell. The body is on mid, so a strong tone that lifts out to 1.85 V
-* leaves VDB near 1.3 V, inside the kit's 1.6 V.
+* its M1 cell. The body is on mid, so a -20 dBm tone that lifts out to 1.87 V
+* leaves VDB at 1.06 V (fast_cold, extracted), inside the kit's 1.6 V.
 xm2a out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm2b out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm2c out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
