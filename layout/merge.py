@@ -134,27 +134,21 @@ def merge(text, devices):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise MergeError("the .subckt has no .ends")
 
-    groups = defaultdict(list)
-    kept, first = [], {}
+    # Each device's cells take the place of its first finger.
+    groups, kept = defaultdict(list), []
     for number, line in enumerate(lines, 1):
         found = finger(line, number)
         device = owner(found[1], devices) if found else None
         if device is None:
             kept.append(line)
             continue
+        if device.name not in groups:
+            kept.append(device)
         groups[device.name].append(found)
-        first.setdefault(device.name, len(kept))
-        if first[device.name] == len(kept):
-            kept.append(None)
 
     out = []
-    for index, line in enumerate(kept):
-        if line is not None:
-            out.append(line)
-            continue
-        name = next(key for key, place in first.items() if place == index)
-        device = next(one for one in devices if one.name == name)
-        out += merged_lines(device, groups[name])
+    for item in kept:
+        out += [item] if isinstance(item, str) else merged_lines(item, groups[item.name])
     missing = [device.name for device in devices if device.name not in groups]
     if missing:
         raise MergeError(f"no finger of {', '.join(missing)} in the netlist")
