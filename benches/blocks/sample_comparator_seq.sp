@@ -45,7 +45,7 @@ xdut det arm force clk en better nbias vdd 0 sample_comparator
 
 .control
 set num_threads=1
-save v(vdd) v(better) v(det) v(xdut.hold) v(xdut.sample) i(vdd)
+save v(vdd) v(better) v(det) v(xdut.hold) v(xdut.sample) v(xdut.clk_n) v(xdut.latch_keep) v(xdut.latch_better) i(vdd)
 tran 8p 3900n 0 8p
 
 * decisions at rising edge 5+2k, read 5 ns and 20 ns after it
@@ -104,6 +104,53 @@ while k <= 15
 end
 echo sample_glitches = $&glitch
 let errors = errors + glitch
+
+* latch clock at each decision edge and at the edge where en falls
+* The latch clock is clk_n, low for the whole high half of clk. Every one of these
+* edges must give it a full pulse, including the last, since en falls just after it.
+let k = 1
+let short = 0
+while k <= 16
+  let tedge = (5 + 2*k)*50e-9
+  if k eq 16
+    let tedge = 3600e-9
+  end
+  let tdelay = tedge - 1e-9
+  let tlow = 1
+  let thigh = 0
+  meas tran tlow when v(xdut.clk_n)=$&half fall=1 td=$&tdelay
+  meas tran thigh when v(xdut.clk_n)=$&half rise=1 td=$&tdelay
+  let width = thigh - tlow
+  if width < 24e-9
+    let short = short + 1
+  end
+  if tlow > tedge + 1e-9
+    let short = short + 1
+  end
+  let k = k + 1
+end
+echo short_clock_pulses = $&short
+let errors = errors + short
+
+* no latch clock and no latch output once the gate has shut
+let clock_low = -1
+let keep_high = 2
+let better_high = 2
+meas tran clock_low min v(xdut.clk_n) from=3630n to=3900n
+meas tran keep_high max v(xdut.latch_keep) from=3630n to=3900n
+meas tran better_high max v(xdut.latch_better) from=3630n to=3900n
+let off_pulses = 0
+if clock_low < 0.9*v(vdd)[0]
+  let off_pulses = off_pulses + 1
+end
+if keep_high > 0.1*v(vdd)[0]
+  let off_pulses = off_pulses + 1
+end
+if better_high > 0.1*v(vdd)[0]
+  let off_pulses = off_pulses + 1
+end
+echo clock_pulses_off = $&off_pulses
+let errors = errors + off_pulses
 
 * droop of the held level over 1.6 us, referred to det through the C1 divider
 * Every figure below starts at a sentinel, so a measure that fails is counted.
