@@ -11,7 +11,7 @@ xnbuffer enable enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p p
 * Follower and hold
 * The gate is tied straight to the tank, so the whole swing reaches the
 * follower and its own gate capacitance barely moves when the sink turns off.
-xfollower vdd in hold vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; gm/ID 25, ID/W 0.6 uA/um from build/gmid tt nmos L0.13, weak inversion rectifies best
+xfollower vdd in hold vss sg13_lv_nmos w=16u l=0.13u ng=2 as=3.04p ad=5.44p ps=16.76u pd=33.36u ; gm/ID 25, ID/W 0.6 uA/um from build/gmid tt nmos L0.13, weak inversion rectifies best; two 8 um fingers share the source
 xhold hold vss cap_cmim w=18.1u l=18.1u ; 0.5 pF
 
 * Sink

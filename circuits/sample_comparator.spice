@@ -11,7 +11,7 @@ xpdiode pbias pbias vdd_on vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u
 
 * First stage
 xhold hold det cap_cmim w=18u l=18u ; 0.49 pF, kT/C 0.1 mV rms at 85 C and a 5 ns settle through the detector's 5 kohm
-xm1 first hold vss vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; ID/W 1.25 uA/um, gm/ID 20 at tt, trip 0.37 V at slow_cold keeps the zero switch on
+xm1 first hold vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; ID/W 1.25 uA/um, gm/ID 20 at tt, trip 0.37 V at slow_cold keeps the zero switch on; two 8 um fingers share the drain
 xload1 first pbias vdd_on vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA, gain about 25 with xm1
 xzero1 first sample hold vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 9 kohm at 0.37 V and slow_cold, slews the hold node in the forced sample
 cwire_hold hold vss 2f ; estimated wire load
