@@ -42,44 +42,12 @@ xzero2_ref second_ref second_zero second_ref_in vss sg13_lv_nmos w=0.6u l=0.13u 
 cwire_second_ref_in second_ref_in vss 1f ; estimated wire load
 cwire_second_ref second_ref vss 1f ; estimated wire load
 
-* Clock gate
-* The latch clock runs only while the gate is open. The gate takes en while clk is
-* low and holds it while clk is high, so when en falls just after the rising edge at
-* done that whole pulse still reaches the latch and no later one does. While the gate
-* is shut, every node beside a device on clk is held to vss by a tie, because a
-* floating stack node would follow clk by a few hundred mV.
-xpset_en set_a en_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of en_n, gate_on and clk
-xpset_on set_b gate_on set_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xpset_clk gate_set clk set_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xnset_en gate_set en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnset_on gate_set gate_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnset_clk gate_set clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnset_tie set_b en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie while off
-xpreset_off reset_a gate_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_off, en and clk
-xpreset_en reset_b en reset_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xpreset_clk gate_reset clk reset_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xnreset_off gate_reset gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnreset_en gate_reset en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnreset_clk gate_reset clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnreset_tie reset_b gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie once shut, not on en_n, which would fight the reset
-xpon_a on_mid gate_reset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_reset and gate_off
-xpon_b gate_on gate_off on_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xnon_a gate_on gate_reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnon_b gate_on gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xpoff_a off_mid gate_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_set and gate_on
-xpoff_b gate_off gate_on off_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-xnoff_a gate_off gate_set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xnoff_b gate_off gate_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-
 * Gated clock
-* clk_n is NAND of clk and gate_on, and clk_on its inverse for the sample gate.
+* clk_n is NAND of clk and gate_on, and clk_on its inverse for the sample gate. The
+* rest of the gate is placed last in this file, so that it does not shift the kit's
+* mismatch draws, which follow device order, of the devices below.
 xpclk clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the latch tail and resets
-xpclk_on clk_n gate_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds clk_n high while the gate is shut
-xnclk_on clk_n gate_on clk_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series pull down as one 0.5 um device
-xnclk clk_mid clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
-xnclk_tie clk_mid gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie while shut
-xpclk_buf clk_on clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gated clk for the sample gate
-xnclk_buf clk_on clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as above
+xnclk clk_mid clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; with xnclk_on in series, pulls down as one 0.5 um device
 
 * StrongARM latch
 * Pmos inputs because both second stage outputs sit at 0.3 to 0.4 V.
@@ -140,5 +108,39 @@ xcdelay second_delay vss cap_cmim w=16.3u l=16.3u ; 0.4 pF, 14 ns release delay 
 xndelay second_delay sample vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties the delay at once when the sample starts
 xpzero second_zero second_delay vdd_on vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; on the header, because the trim divider draws 10 uA while the zero is set and the wake latch holds it set while off
 xnzero second_zero second_delay vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
+
+* Clock gate
+* The latch clock runs only while the gate is open. The gate takes en while clk is
+* low and holds it while clk is high, so when en falls just after the rising edge at
+* done that whole pulse still reaches the latch and no later one does. While the gate
+* is shut, every node beside a device on clk is held to vss by a tie, because a
+* floating stack node would follow clk by a few hundred mV.
+xpset_en set_a en_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of en_n, gate_on and clk
+xpset_on set_b gate_on set_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xpset_clk gate_set clk set_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnset_en gate_set en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnset_on gate_set gate_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnset_clk gate_set clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnset_tie set_b en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie while off
+xpreset_off reset_a gate_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_off, en and clk
+xpreset_en reset_b en reset_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xpreset_clk gate_reset clk reset_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnreset_off gate_reset gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnreset_en gate_reset en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnreset_clk gate_reset clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnreset_tie reset_b gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie once shut, not on en_n, which would fight the reset
+xpon_a on_mid gate_reset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_reset and gate_off
+xpon_b gate_on gate_off on_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnon_a gate_on gate_reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnon_b gate_on gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xpoff_a off_mid gate_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR of gate_set and gate_on
+xpoff_b gate_off gate_on off_mid vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
+xnoff_a gate_off gate_set vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xnoff_b gate_off gate_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
+xpclk_on clk_n gate_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds clk_n high while the gate is shut
+xnclk_on clk_n gate_on clk_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with xnclk
+xnclk_tie clk_mid gate_off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; tie while shut
+xpclk_buf clk_on clk_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gated clk for the sample gate
+xnclk_buf clk_on clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as above
 
 .ends sample_comparator
