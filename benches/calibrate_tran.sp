@@ -4,6 +4,7 @@
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
 .include bank_probes.spice
+.include comparator_probes.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -52,7 +53,8 @@ write calibrate_tran.raw
 .meas tran held_b3 find v(b3) at=2.02u
 .meas tran supply_current avg i(vdd) from=2.02u to=2.12u
 
-* largest tank swing; each unit's drain is measured in bank_probes.spice
+* largest tank swing; each unit's drain is measured in bank_probes.spice, and the
+* StrongARM latch saved by comparator_probes.spice is read from the raw file
 .meas tran out_max max v(out)
 
 * det residue of the forced sample: det over the ten tone periods before force falls, less det just before code 1

@@ -14,8 +14,8 @@ import numpy as np
 from . import rf
 from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
                       run_bench, start)
-from .probes import drain_nodes
-from .spice_data import column, read_wrdata
+from .probes import drain_nodes, net_probe
+from .spice_data import DataError, column, read_raw, read_wrdata
 
 SOURCE_OHM = 50.0
 CODES = 16
@@ -25,6 +25,16 @@ CLOCK_PERIOD = 50e-9
 RF_PERIOD = 1 / 2.44e9
 # force falls on the falling clock edge at 300 ns, behind the controller's and the bridge's delays
 FORCE_END_WINDOW = (300e-9, 305e-9)
+LATCH_NETS = ("latch_keep", "latch_better")
+LATCH_CLOCK = "clk_n"
+# done's own clock edge still gives the latch a full pulse, which resets 25 ns later
+QUIET_AFTER_DONE = 30e-9
+# the supply current window of calibrate_tran.sp
+IDD_WINDOW = (2.02e-6, 2.12e-6)
+FULL_PULSE = 24e-9
+# The latch outputs rest at vss, so their band sits low enough to catch a runt that
+# stops short of half the supply.
+LATCH_BAND = (0.2, 0.4)
 
 
 def write_bank_probes(run_folder, root):
@@ -35,6 +45,58 @@ def write_bank_probes(run_folder, root):
     lines += [f".meas tran drain_max_{index} max v({node})" for index, node in enumerate(nodes)]
     (Path(run_folder) / "bank_probes.spice").write_text("\n".join(lines) + "\n")
     return len(nodes)
+
+
+def write_comparator_probes(run_folder):
+    """Save the StrongARM latch's outputs and clock under the names of the netlist simulated."""
+    text = (Path(run_folder) / "cells.spice").read_text()
+    nodes = [net_probe(text, "sample_comparator", net, "xrf.xcmp") for net in LATCH_NETS + (LATCH_CLOCK,)]
+    (Path(run_folder) / "comparator_probes.spice").write_text(".save " + " ".join(f"v({node})" for node in nodes) + "\n")
+    return nodes[:len(LATCH_NETS)], nodes[-1]
+
+
+def logic_edges(times, wave, vdd, band=(0.45, 0.55)):
+    """(time, level) of each change of a logic node, low below band[0] and high above band[1] of vdd.
+
+    The level starts wherever the node first leaves the band, and that start is not an edge.
+    """
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
+        raise SimulationError("a waveform needs matching time and value vectors of two points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
+        raise SimulationError("a waveform holds a value that is not finite")
+    if np.any(np.diff(times) < 0):
+        raise SimulationError("a waveform's time does not rise")
+    if not vdd > 0:
+        raise SimulationError(f"vdd {vdd} is not positive")
+    level = np.full(len(wave), -1)
+    level[wave >= band[1] * vdd] = 1
+    level[wave <= band[0] * vdd] = 0
+    settled = np.flatnonzero(level >= 0)
+    changes = settled[1:][np.diff(level[settled]) != 0]
+    return [(float(times[index]), int(level[index])) for index in changes]
+
+
+def transitions_after(times, wave, vdd, start):
+    """Number of transitions of a latch output after start, and the time of its last transition in the run."""
+    edges = logic_edges(times, wave, vdd, LATCH_BAND)
+    if start > times[-1]:
+        raise SimulationError(f"the run ends at {times[-1] * 1e9:.1f} ns, before the count starts")
+    last = edges[-1][0] if edges else float("nan")
+    return sum(1 for time_s, _ in edges if time_s > start), last
+
+
+def short_clock_pulses(times, clock_n, vdd, edges, width=FULL_PULSE, lead=1e-9, lag=2e-9):
+    """Rising clk edges whose latch clock (low while the latch evaluates) misses a full low pulse."""
+    changes = logic_edges(times, clock_n, vdd)
+    pulses = []
+    for index, (time_s, level) in enumerate(changes):
+        if level == 0:
+            end = changes[index + 1][0] if index + 1 < len(changes) else float("inf")
+            pulses.append((time_s, end - time_s))
+    return sum(1 for edge in edges
+               if not any(edge - lead <= start <= edge + lag and length >= width for start, length in pulses))
 
 
 def code_from_bits(bits, vdd):
@@ -82,6 +144,7 @@ def main():
     link.symlink_to(library)
     need_files(run_folder, "header.spice", "cells.spice")
     units = write_bank_probes(run_folder, root)
+    latch_nodes, clock_node = write_comparator_probes(run_folder)
     (run_folder / "source_temperature.spice").write_text(
         f".param source_dtemp={16.85 - temperature:.4f}\n")
 
@@ -118,6 +181,20 @@ def main():
     gate_error_mv = 1e3 * abs(need(figures, "gate_at_cycle5", "calibrate_tran.log")
                               - need(figures, "gate_final", "calibrate_tran.log"))
 
+    # the latch after done, and its clock at every decision edge
+    try:
+        waves = read_raw(run_folder / "calibrate_tran.raw")
+        times = column(waves, "time", "calibrate_tran.raw")
+        latch = [column(waves, f"v({node})", "calibrate_tran.raw") for node in latch_nodes]
+        clock_n = column(waves, f"v({clock_node})", "calibrate_tran.raw")
+    except DataError as error:
+        raise SimulationError(str(error)) from None
+    counts = [transitions_after(times, wave, vdd, t_done + QUIET_AFTER_DONE) for wave in latch]
+    if any(np.isnan(last) for _, last in counts):
+        raise SimulationError("a StrongARM latch output never switched in calibrate_tran.raw")
+    last_transition = max(last for _, last in counts)
+    decision_edges = [CLOCK_FIRST_EDGE + (5 + 2 * code) * CLOCK_PERIOD for code in range(1, CODES)]
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {
         "cal_error_db": best_gain - codes[held]["gain_db"],
@@ -135,6 +212,9 @@ def main():
         "out_max_v": need(figures, "out_max", "calibrate_tran.log"),
         "force_residue_mv": residue_mv,
         "gate_error_cycle5_mv": gate_error_mv,
+        "latch_transitions_after_done": sum(count for count, _ in counts),
+        "last_latch_transition_us": last_transition * 1e6,
+        "short_decision_pulses": short_clock_pulses(times, clock_n, vdd, decision_edges),
         "cpu_s": children.ru_utime + children.ru_stime,
         "wall_s": time.time() - started,
     }
@@ -142,6 +222,8 @@ def main():
     for code in range(CODES):
         row = codes[code]
         print(f"{code:4d}  {row['gain_db']:7.2f}  {row['ripple_db']:9.2f}  {row['s11_db']:6.2f}")
+    print(f"idd is averaged from {IDD_WINDOW[0] * 1e6:.2f} to {IDD_WINDOW[1] * 1e6:.2f} us; "
+          f"the latch last switched at {last_transition * 1e6:.4f} us")
     print_figures(report)
     return 0
 
