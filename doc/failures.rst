@@ -212,3 +212,48 @@ In the .ac and .noise block runs for the model, the comparator's wake latch coul
 way at the operating point. At slow_cold and fast_cold it came out cleared, so the det pin
 showed 73 fF instead of 0.53 pF and the hold-node noise estimate doubled (210 uV against 78 uV
 at slow_cold). Those runs now hold force high, which sets the latch as in a calibration.
+
+Comparator latch clocked after calibration
+------------------------------------------
+The comparator's clock inverter and StrongARM tail ran from vdd and nothing gated clk, so with
+cmp_en low the latch still reset and fired on every clock edge. A one-off block run with the
+sequence bench's stimulus cut to 0.9 us (cmp_en falling at 600 ns, tt, schematic) showed 20
+latch output transitions in the 250 ns after cmp_en fell, latch_keep stopping at 0.59 V on
+some edges, and 178 uA spikes on vdd (85 fC a cycle). Harmonics of 20 MHz fall on BLE
+channels. The comparator now gates its own clock. An SR latch takes cmp_en while clk is low
+and holds it while clk is high, and clk_n is the NAND of clk and that latch, so the pulse at
+done's own edge is whole and no later one reaches the latch. The same run then shows no latch
+transition after that pulse. calibrate prints latch_transitions_after_done, which the row
+comparator_quiet_after_done holds at 0.
+
+Clock gate stack nodes following clk
+------------------------------------
+In the first cut of the clock gate the inner nodes of the set, reset and NAND stacks floated
+while the gate was shut, because a pmos cannot hold a node at vss. They followed clk by 0.24 to
+0.69 V in the same block run, and benches/blocks/sample_comparator_seq.sp at ref_tt stopped on
+'timestep too small' at 3.825 us (vdd#branch), on a falling clk edge 225 ns after en fell. Each node beside
+a device on clk now has an nmos tie to vss that conducts while the gate is shut. The largest
+swing left in the shut state is 39 mV peak to peak of edge feedthrough on clk_mid, and the
+sequence bench runs through with no error.
+
+Strong tone beyond the lv device limits
+---------------------------------------
+The strong bench applies a -20 dBm tone at 2.44 GHz on the code that tunes the tank there.
+At tt (code 7) the largest oxide voltage is 1.58 V, drain to source of an off bank switch,
+and the largest junction voltage is 1.68 V, M2's drain (out) to its bulk at vss. At fast_cold
+(code 11) they are 1.73 V and 1.85 V (extracted core and bank), while slow_hot and slow_cold
+stay within both limits. An off switch's drain rests
+at vdd and swings with out, and M2's drain is the tank node itself. The off drains are to
+rest near vdd/2 in cap_bank, and M2 is to sit in an isolated p-well with its body on mid in
+lna_core. The rows strong_signal_oxide and strong_signal_junction stand in signoff/pending
+until both are in.
+
+Devices wider than the model's range
+------------------------------------
+The detector's follower and the comparator's first-stage device were single 16 um fingers,
+and the kit's lv MOS model holds to 10 um a finger. Both are now two 8 um fingers (ng = 2)
+with the shared diffusion's area and perimeter. At ref_tt the detector's slope moved from
+0.5127 to 0.5122 mV per 0.1 dB (env_detector_slope), its level at an 80 mV tone fell by
+15.6 mV and its input capacitance by 3.1 fF. With the clock gate also in, the comparator
+threshold at slow_hot moved from 0.0579 to 0.0588 dB (threshold bench, nominal sample,
+extracted core and bank).

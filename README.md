@@ -83,8 +83,30 @@ to 23 CPU minutes a corner on the extracted pair in CI, and the four corners run
 doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
 crossings` outside CI.
 
-signoff/pending is empty: every row of the specification and of the project's own is built
-and judged in CI.
+### Comparator clock gate and strong signals
+
+The rows below are newer than that CI run. They come from `signoff sim signoff/trivane.toml
+calibrate --corner tt` and `signoff sim signoff/trivane.toml strong --corner CORNER` on the
+extracted lna_core and cap_bank, with the other blocks from their schematics.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| StrongARM latch transitions from 30 ns after done to 2.12 us | 0 | 0 | | | |
+| Largest MOS oxide voltage at -20 dBm, lna_core, cap_bank and env_detector (V) | at most 1.5 | 1.582 | 1.431 | 1.470 | 1.726 |
+| Largest MOS junction reverse voltage at -20 dBm, same devices (V) | at most 1.6 | 1.682 | 1.508 | 1.559 | 1.852 |
+| out peak at -20 dBm (V) | | 1.682 | 1.508 | 1.559 | 1.852 |
+| Code tuned to 2.44 GHz (gain peak) | | 7 | 3 | 3 | 11 |
+
+The latch clock stops after done, so its last transition at tt falls at 1.850 us, 25 ns after
+done's own edge, and the supply current row reads vdd from 2.02 to 2.12 us (3.10 mA). The same
+calibrate run held code 7, the best code, with every one of the 15 decision edges giving the
+latch a full clock pulse. The strong bench runs a -20 dBm tone at 2.44 GHz for 40 ns on the
+code whose gain peak lies nearest 2.44 GHz, with the detector and comparator off. Its oxide
+figure is set by an off bank switch (drain to source), and its junction figure by M2's drain,
+which is out, against its bulk at vss. Both rows stand in signoff/pending until the off bank
+drains rest near vdd/2 and M2 sits in an isolated p-well, since both miss at tt and
+fast_cold. The bench takes 51 to 69 CPU seconds a corner, and that calibrate run took 2,327
+CPU seconds with other simulations sharing the machine.
 
 ## Getting started
 
@@ -117,8 +139,8 @@ crossings` runs the crossings of doc/crossings.rst.
 | lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um (30 fingers), L = 0.13 um, 3 mA; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 5,120 um2 |
 | lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
 | cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches and driven pull-ups; drawn, 9,274 um2 |
-| env_detector | circuits/env_detector.spice | 16 um source follower, 0.5 pF hold, 10 uA sink, two-section RC filter |
-| sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample |
+| env_detector | circuits/env_detector.spice | 16 um source follower in two 8 um fingers, 0.5 pF hold, 10 uA sink, two-section RC filter |
+| sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample; a clock gate stops the latch clock while cmp_en is low |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
 | trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
 | tune_ctrl | rtl/tune_ctrl.sv, flow/ | sweep controller in SystemVerilog, run in ngspice through d_cosim; 151 cells on ihp-sg13g2 through the stock OpenROAD flow |
@@ -135,17 +157,17 @@ arm and force are launched on falling edges so they are steady through each high
 | 5 | force: code 0 is sampled as the held best |
 | 4 + 2k | code k applied, for k = 1 to 15 |
 | 5 + 2k | arm: the comparator decides on the rising edge, samples det in the high half when better, and the controller records k on the falling edge |
-| 36 | best code applied, done high, det_en and cmp_en low |
+| 36 | best code applied, done high, det_en and cmp_en low; the comparator's clock gate lets this edge's latch pulse finish and passes no later one |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file, trivane_rf.spice and coil.spice |
-| benches/ | the calibrate and stability decks; benches/blocks/ holds each block's own testbenches |
+| benches/ | the calibrate, strong-signal and stability decks; benches/blocks/ holds each block's own testbenches |
 | rtl/, tb/ | tune_ctrl.sv, its one-vector d_cosim wrapper, the self-checking Icarus bench with its behavioural gain and comparator model, and the reset test |
 | flow/ | the ORFS configuration, SDC and the script that runs the flow and prints route violations and slack at the slow and fast corners |
-| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate and threshold benches |
+| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate, threshold and strong-signal benches |
 | layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the own LU.b and wide-line measure, the layout pictures |
 | signoff/ | trivane.toml, the locked limits and pending |
 | doc/ | datasheet, design review, design failures and crossings |
