@@ -51,7 +51,8 @@ def write_comparator_probes(run_folder):
     """Save the StrongARM latch's outputs and clock under the names of the netlist simulated."""
     text = (Path(run_folder) / "cells.spice").read_text()
     nodes = [net_probe(text, "sample_comparator", net, "xrf.xcmp") for net in LATCH_NETS + (LATCH_CLOCK,)]
-    (Path(run_folder) / "comparator_probes.spice").write_text(".save " + " ".join(f"v({node})" for node in nodes) + "\n")
+    (Path(run_folder) / "comparator_probes.spice").write_text(
+        ".save " + " ".join(f"v({node})" for node in nodes) + "\n")
     return nodes[:len(LATCH_NETS)], nodes[-1]
 
 

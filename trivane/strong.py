@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures, run_bench, start
+from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
+                      run_bench, start)
 from .probes import mos_devices
 from .spice_data import DataError, column, read_raw, read_wrdata
 
