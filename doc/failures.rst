@@ -256,4 +256,7 @@ with the shared diffusion's area and perimeter. At ref_tt the detector's slope m
 0.5127 to 0.5122 mV per 0.1 dB (env_detector_slope), its level at an 80 mV tone fell by
 15.6 mV and its input capacitance by 3.1 fF. With the clock gate also in, the comparator
 threshold at slow_hot moved from 0.0579 to 0.0588 dB (threshold bench, nominal sample,
-extracted core and bank).
+extracted core and bank), and at tt the block deck
+benches/blocks/sample_comparator_threshold.sp moved from 0.560 to 0.545 mV after the forced
+sample and from 0.522 to 0.519 mV after a win (schematic). Over the 20 samples at fast_cold
+with 85 C and 1.08 V the threshold reads 0.027 to 0.069 dB (mean 0.047).
