@@ -106,7 +106,10 @@ figure is set by an off bank switch (drain to source), and its junction figure b
 which is out, against its bulk at vss. Both rows stand in signoff/pending until the off bank
 drains rest near vdd/2 and M2 sits in an isolated p-well, since both miss at tt and
 fast_cold. The bench takes 51 to 69 CPU seconds a corner, and that calibrate run took 2,327
-CPU seconds with other simulations sharing the machine.
+CPU seconds with other simulations sharing the machine. With the clock gate and the detector's
+and comparator's split fingers in, `signoff sim signoff/trivane.toml threshold --corner
+fast_cold --samples 20` reads 0.027 to 0.069 dB (mean 0.047) for the row
+comparator_threshold_hot_low_supply.
 
 ## Getting started
 
