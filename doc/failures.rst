@@ -213,6 +213,82 @@ way at the operating point. At slow_cold and fast_cold it came out cleared, so t
 showed 73 fF instead of 0.53 pF and the hold-node noise estimate doubled (210 uV against 78 uV
 at slow_cold). Those runs now hold force high, which sets the latch as in a calibration.
 
+Gate resistance of the RF model on one 30-finger device
+-------------------------------------------------------
+With rfmode=1 the kit's lv MOS card adds its 40 ohm rgo once an instance, whatever ng, so M1
+as one 100 um device showed 42.6 ohm of gate input resistance and the NF rose from 2.04 to
+2.92 dB at tt and from 2.50 to 3.43 dB at slow_hot (benches/core.sp, schematic). Magic's
+extraction split the drawn device into 30 single fingers, which hid the loss. M1 and M2 are now
+six rfnmos cells of five fingers each, the NF cost is 0.18 dB at tt and 0.20 dB at slow_hot on the
+schematic, and the extracted netlist puts Magic's fingers back into the drawn cells
+(layout/merge.py).
+
+Metal5 space beside the g1 plane
+--------------------------------
+The first rfnmos layout left the g1 Metal5 plane 0.3 um from the src bus on Metal5. The plane
+joins Cex's bottom plate, so it counts as wider than 5 um and M5.f asks for 0.6 um along a run
+of more than 10 um (signoff/lna_core.toml, drc). The gate column stacks and the plane now end
+0.7 um below the src bus.
+
+Singular matrix at src in the fixed-code transient
+--------------------------------------------------
+calibrate_fixed.sp logged 'singular matrix: check node xrf.src' at fast_cold before gmin
+stepping. Its operating point starts from 0 V with the tone on, the detector and comparator off
+and KLU as the solver. At that first step src reaches DC only through Ls and through M1's off
+fingers, and KLU met a zero pivot there. A 1 Gohm resistor from src to ground moved the warning
+to out, and other netlists and corners showed it at vbias, the comparator's hold node or an
+internal node of the RF model. Every corner needed gmin stepping to converge anyway, so the deck
+now starts the operating point with it (noopiter). The codes' swings are unchanged (0.367158 V
+at code 12, fast_cold, with and without it).
+
+Comparator latch clocked after calibration
+------------------------------------------
+The comparator's clock inverter and StrongARM tail ran from vdd and nothing gated clk, so with
+cmp_en low the latch still reset and fired on every clock edge. A one-off block run with the
+sequence bench's stimulus cut to 0.9 us (cmp_en falling at 600 ns, tt, schematic) showed 20
+latch output transitions in the 250 ns after cmp_en fell, latch_keep stopping at 0.59 V on
+some edges, and 178 uA spikes on vdd (85 fC a cycle). Harmonics of 20 MHz fall on BLE
+channels. The comparator now gates its own clock. An SR latch takes cmp_en while clk is low
+and holds it while clk is high, and clk_n is the NAND of clk and that latch, so the pulse at
+done's own edge is whole and no later one reaches the latch. The same run then shows no latch
+transition after that pulse. calibrate prints latch_transitions_after_done, which the row
+comparator_quiet_after_done holds at 0.
+
+Clock gate stack nodes following clk
+------------------------------------
+In the first cut of the clock gate the inner nodes of the set, reset and NAND stacks floated
+while the gate was shut, because a pmos cannot hold a node at vss. They followed clk by 0.24 to
+0.69 V in the same block run, and benches/blocks/sample_comparator_seq.sp at ref_tt stopped on
+'timestep too small' at 3.825 us (vdd#branch), on a falling clk edge 225 ns after en fell. Each node beside
+a device on clk now has an nmos tie to vss that conducts while the gate is shut. The largest
+swing left in the shut state is 39 mV peak to peak of edge feedthrough on clk_mid, and the
+sequence bench runs through with no error.
+
+Strong tone beyond the lv device limits
+---------------------------------------
+The strong bench applies a -20 dBm tone at 2.44 GHz on the code that tunes the tank there.
+At tt (code 7) the largest oxide voltage is 1.58 V, drain to source of an off bank switch,
+and the largest junction voltage is 1.68 V, M2's drain (out) to its bulk at vss. At fast_cold
+(code 11) they are 1.73 V and 1.85 V (extracted core and bank), while slow_hot and slow_cold
+stay within both limits. An off switch's drain rests
+at vdd and swings with out, and M2's drain is the tank node itself. The off drains are to
+rest near vdd/2 in cap_bank, and M2 is to sit in an isolated p-well with its body on mid in
+lna_core. The rows strong_signal_oxide and strong_signal_junction stand in signoff/pending
+until both are in.
+
+Devices wider than the model's range
+------------------------------------
+The detector's follower and the comparator's first-stage device were single 16 um fingers,
+and the kit's lv MOS model holds to 10 um a finger. Both are now two 8 um fingers (ng = 2)
+with the shared diffusion's area and perimeter. At ref_tt the detector's slope moved from
+0.5127 to 0.5122 mV per 0.1 dB (env_detector_slope), its level at an 80 mV tone fell by
+15.6 mV and its input capacitance by 3.1 fF. With the clock gate also in, the comparator
+threshold at slow_hot moved from 0.0579 to 0.0588 dB (threshold bench, nominal sample,
+extracted core and bank), and at tt the block deck
+benches/blocks/sample_comparator_threshold.sp moved from 0.560 to 0.545 mV after the forced
+sample and from 0.522 to 0.519 mV after a win (schematic). Over the 20 samples at fast_cold
+with 85 C and 1.08 V the threshold reads 0.027 to 0.069 dB (mean 0.047).
+
 Off switch drains above 1.5 V at strong signals
 -----------------------------------------------
 Each off drain was pulled up to vdd and swung with out through its unit MIM, so at fast_cold
