@@ -24,7 +24,7 @@ xnlow pullup gate vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 .ends cap_bank_driver
 
 .subckt cap_bank out b0 b1 b2 b3 vdd vss
-xfixed out vss cap_cmim w=21.4u l=21.4u ; 697 fF, code 7 tunes to 2.44 GHz at tt
+xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 
 * Mid level, 5/9 of vdd
 * Nine equal segments hold the ratio through the corners, for about 2 uA at tt.

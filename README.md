@@ -142,7 +142,7 @@ drawn blocks with wire resistance for doc/resistance.rst.
 |---|---|---|
 | lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um, each six RF cells of five 3.333 um fingers, L = 0.13 um, 3 mA; M2 in an isolated p-well with its body on mid; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 7,361 um2 |
 | lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
-| cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 697 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches; each off drain rests at 5/9 of vdd through one 25 kohm rhigh, from a held divider that its bit driver passes through a transmission gate; returns strapped to a 6 um vss bus with pins at both ends; drawn, 12,786 um2 |
+| cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches; each off drain rests at 5/9 of vdd through one 25 kohm rhigh, from a held divider that its bit driver passes through a transmission gate; returns strapped to a 6 um vss bus with pins at both ends; drawn, 12,786 um2 |
 | env_detector | circuits/env_detector.spice | 16 um source follower in two 8 um fingers, 0.5 pF hold, 10 uA sink, two-section RC filter |
 | sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample; a clock gate stops the latch clock while cmp_en is low |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
