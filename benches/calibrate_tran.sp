@@ -38,7 +38,8 @@ abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done c
 * trapezoidal at 8 ps: a coarser step warps the tank against the tone
 * The run is started from .control so that it can also write the waveforms for the datasheet.
 * KLU, because Sparse 1.3 orders the extracted bank's matrix with ten times the fill-in
-.option method=trap klu
+* reltol 1e-4, because with the mid-level bank the time step collapsed on a clock edge at tt
+.option method=trap klu reltol=1e-4
 .control
 tran 8p 2.12u 0 8p
 write calibrate_tran.raw

@@ -328,3 +328,12 @@ With a 4 um vss bus on Metal1 to Metal3, the unit farthest from the vss pin read
 its MIM to vss (make resistance), against 4.8 ohm, a tenth of the switch's 47.6 ohm at
 fast_cold. The bus is now 6 um on Metal1, Metal2, Metal3 and Metal5 with Metal4 islands between
 the bit stubs, the drain via arrays are larger, and the worst unit reads 3.84 ohm.
+
+Time step collapse on a clock edge in the calibrate transient
+-------------------------------------------------------------
+With the mid-level bank, calibrate's transient at tt stopped on 'timestep too small' at a rising
+clock edge (125 ns with the first core layout, 75 ns with the redrawn one) where the bank's
+inputs did not change. Ideal resistors in place of the rhigh devices or an ideal capacitor in
+place of the hold MIM stopped the same way, and the previous bank ran through. The transient
+deck now runs at a reltol of 1e-4, as the threshold staircase does. Its first 300 ns took 257
+CPU seconds, against 256 s for the previous bank at the default reltol (extracted pair, tt).
