@@ -23,25 +23,25 @@ cap_bank
 
 The fixed MIM's return must stay under 2 ohm and reads 0.25 ohm. Each unit's
 must stay under 10% of its switch's on-resistance, which the gain bench measures at
-47.6 ohm at fast_cold and 81.3 ohm at slow_hot, so under 4.76 ohm. The worst unit reads 3.84 ohm.
+47.6 ohm at fast_cold and 81.3 ohm at slow_hot, so under 4.76 ohm. The worst unit reads 3.85 ohm.
 
 ===================================  ====
 Branch                               Ohm
 ===================================  ====
 fixed MIM to vss                     0.25
-xunit0 MIM to vss, channel shorted   3.58
+xunit0 MIM to vss, channel shorted   3.59
 xunit1a MIM to vss, channel shorted  3.66
 xunit1b MIM to vss, channel shorted  3.51
 xunit2a MIM to vss, channel shorted  3.81
-xunit2b MIM to vss, channel shorted  3.73
+xunit2b MIM to vss, channel shorted  3.74
 xunit2c MIM to vss, channel shorted  3.44
-xunit2d MIM to vss, channel shorted  3.36
-xunit3a MIM to vss, channel shorted  3.84
+xunit2d MIM to vss, channel shorted  3.37
+xunit3a MIM to vss, channel shorted  3.85
 xunit3b MIM to vss, channel shorted  3.77
-xunit3c MIM to vss, channel shorted  3.69
-xunit3d MIM to vss, channel shorted  3.62
+xunit3c MIM to vss, channel shorted  3.70
+xunit3d MIM to vss, channel shorted  3.63
 xunit3e MIM to vss, channel shorted  3.55
-xunit3f MIM to vss, channel shorted  3.47
+xunit3f MIM to vss, channel shorted  3.48
 xunit3g MIM to vss, channel shorted  3.40
 xunit3h MIM to vss, channel shorted  3.33
 ===================================  ====
@@ -52,8 +52,8 @@ lna_core
 ==============================================  ====
 Branch                                          Ohm
 ==============================================  ====
-src pin to the input device sources             0.94
-gate pin through Cin to the input device gates  7.85
+src pin to the input device sources             0.44
+gate pin through Cin to the input device gates  0.67
 ==============================================  ====
 
 Cost in gain
@@ -61,13 +61,15 @@ Cost in gain
 
 The gain bench runs the whole circuit with .ac at 2.44 GHz over all 16 codes, with the
 wire resistance of neither block, of one or of both. The table gives the best code's gain
-and its change from the capacitance-only run at the same corner.
+and its change from the capacitance-only run at the same corner. Both runs take lna_core
+from Magic finger by finger, not from the merged netlist that sign-off simulates, so the
+gains differ a little from calibrate's.
 
 =======================  ===========  ======  ====  ============  ======  ====
 Wire resistance in       slow_hot dB  change  code  fast_cold dB  change  code
 =======================  ===========  ======  ====  ============  ======  ====
-none (capacitance only)  23.29        +0.00   4     24.90         +0.00   12
-cap_bank                 23.03        -0.26   4
-lna_core                 22.72        -0.57   4
-both                     22.46        -0.83   3     24.08         -0.82   12
+none (capacitance only)  23.16        +0.00   4     24.92         +0.00   12
+cap_bank                 22.87        -0.29   3
+lna_core                 23.01        -0.15   4
+both                     22.73        -0.43   3     24.48         -0.44   12
 =======================  ===========  ======  ====  ============  ======  ====
