@@ -294,10 +294,10 @@ Off switch drains above 1.5 V at strong signals
 Each off drain was pulled up to vdd and swung with out through its unit MIM, so at fast_cold
 the largest off drain reached 1.449 V with the -30 dBm tone and 1.725 V at -20 dBm, against the
 kit's 1.5 V for lv devices. The drains now rest at 5/9 of vdd from a divider of nine rhigh
-segments held by a 3.1 pF MIM, which each bit driver passes when its bit is off. A fixed-code
-deck of the whole circuit (extracted pair, fast_cold, code 12, -20 dBm) reads the off drains
-between 0.35 and 1.12 V, and 0.93 to 1.71 V with the level returned to vdd
-(tests/faults/strong_pullup_level_vdd.patch).
+segments held by a 3.1 pF MIM, which each bit driver passes when its bit is off. The strong
+bench (extracted core and bank, -20 dBm) now reads at most 1.35 V across any MOS at fast_cold
+and 1.29, 1.17 and 1.18 V at tt, slow_hot and slow_cold, and 1.73 V at fast_cold with the level
+returned to vdd (tests/faults/strong_pullup_level_vdd.patch).
 
 Mid level too weak through one pmos
 -----------------------------------
