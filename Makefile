@@ -44,9 +44,10 @@ layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
-	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice
-	signoff extract layout/extract.toml lna_core
+	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
+	signoff extract layout/extract.toml lna_core cap_bank
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice
+	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice
 
 # the layout pictures in doc/
 layout-png: layout

@@ -45,8 +45,8 @@ while code <= code_last
   alter vb1 dc = $&bit1
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
-  tran 8p 40n 0 8p
-  meas tran out_pp pp v(out) from=30n to=40n
+  tran 8p 25n 0 8p
+  meas tran out_pp pp v(out) from=15n to=25n
   echo "fixed_swing_code$&code = $&out_pp"
   let code = code + 1
 end

@@ -38,21 +38,23 @@ abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done c
 * trapezoidal at 8 ps: a coarser step warps the tank against the tone
 * The run is started from .control so that it can also write the waveforms for the datasheet.
 * KLU, because Sparse 1.3 orders the extracted bank's matrix with ten times the fill-in
-* reltol 1e-4, because with the mid-level bank the time step collapsed on a clock edge at tt
-.option method=trap klu reltol=1e-4
+* abstol 0.1 nA, because Newton could not settle the pA gate current that the b3 bridge
+* drives at the 75 ns clock edge, and the step collapsed there at tt
+.option method=trap klu abstol=1e-10
 .control
-tran 8p 2.12u 0 8p
+tran 8p 1.98u 0 8p
 write calibrate_tran.raw
 .endc
 .save v(out) v(xrf.xcore.g1) v(xrf.det) v(done) v(b0) v(b1) v(b2) v(b3) v(en) v(better) v(arm) v(force) i(vdd)
 
 .meas tran t_enable when v(en)='vdd/2' rise=1
 .meas tran t_done when v(done)='vdd/2' rise=1
-.meas tran held_b0 find v(b0) at=2.02u
-.meas tran held_b1 find v(b1) at=2.02u
-.meas tran held_b2 find v(b2) at=2.02u
-.meas tran held_b3 find v(b3) at=2.02u
-.meas tran supply_current avg i(vdd) from=2.02u to=2.12u
+.meas tran held_b0 find v(b0) at=1.95u
+.meas tran held_b1 find v(b1) at=1.95u
+.meas tran held_b2 find v(b2) at=1.95u
+.meas tran held_b3 find v(b3) at=1.95u
+* one clock period, 100 ns after done
+.meas tran supply_current avg i(vdd) from=1.925u to=1.975u
 
 * largest tank swing; each unit's drain is measured in bank_probes.spice, and the
 * StrongARM latch saved by comparator_probes.spice is read from the raw file
@@ -67,5 +69,5 @@ write calibrate_tran.raw
 
 * input gate bias, averaged over ten tone periods, when code 0 is sampled (cycle 5) and at the end
 .meas tran gate_at_cycle5 avg v(xrf.xcore.g1) from=270.902n to=275n
-.meas tran gate_final avg v(xrf.xcore.g1) from=2.115902u to=2.12u
+.meas tran gate_final avg v(xrf.xcore.g1) from=1.975902u to=1.98u
 .end

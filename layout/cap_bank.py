@@ -8,6 +8,11 @@ import gdstk
 from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2, VIA3,
                      VIA4, device, label)
 
+# Our extracted netlist merges each switch's and level gate's fingers into one device and
+# drops the shorted dummies (layout/merge.py), because the calibrate transient evaluates every
+# MOS at each 8 ps step and the bank's 86 fingers cost a fifth of it.
+MERGE_PARALLEL = True
+
 # Unit tiles, left to right. Every bit is symmetric about the centre tile (bit 0),
 # and the dummies at both ends have all their terminals on vss.
 ORDER = ["dummy", 3, 2, 3, 2, 3, 1, 3, 0, 3, 1, 3, 2, 3, 2, 3, "dummy"]

@@ -1,4 +1,4 @@
-"""Our extracted netlist of a drawn block: Magic's single fingers merged back into the drawn RF cells."""
+"""Our extracted netlist of a drawn block: Magic's single fingers merged back into the drawn devices."""
 
 import importlib
 import re
@@ -155,6 +155,65 @@ def merge(text, devices):
     return "\n".join(out) + "\n"
 
 
+def merge_parallel(text):
+    """The netlist text with the fingers of each plain device merged into one device.
+
+    Fingers that share model, width, length and all four nets are one device with ng
+    fingers, which the kit's model evaluates once instead of once a finger. A group whose
+    four nets are one node is a shorted dummy and is dropped, as LVS drops it. Every other
+    line is kept as Magic wrote it, and the merged device takes its first finger's place.
+    """
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MergeError("no .subckt in the netlist")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise MergeError("the .subckt has no .ends")
+
+    groups, kept = defaultdict(list), []
+    for number, line in enumerate(lines, 1):
+        found = finger(line, number)
+        if found is None:
+            kept.append(line)
+            continue
+        name, (drain, gate, source, body), model, parameters = found
+        if "rfmode" in parameters:
+            raise MergeError(f"{name}: an RF finger, which goes into its drawn cell instead")
+        if int(value(parameters.get("ng", "1"), name)) != 1:
+            raise MergeError(f"{name}: a finger with ng={parameters['ng']}, where Magic writes single fingers")
+        width, length = value(parameters["w"], name), value(parameters["l"], name)
+        key = (model.lower(), gate, body, *sorted((drain, source)), round(width * 1e9), round(length * 1e9))
+        if key not in groups:
+            kept.append(key)
+        groups[key].append(found)
+
+    out = []
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        fingers = groups[item]
+        name, (drain, gate, source, body), model, first = fingers[0]
+        if len({drain, gate, source, body}) == 1:
+            continue
+        others = {key: text for key, text in first.items() if key not in (*SUMMED, "w", "ng")}
+        for other_name, _, _, parameters in fingers[1:]:
+            rest = {key: text for key, text in parameters.items() if key not in (*SUMMED, "w", "ng")}
+            if rest != others:
+                raise MergeError(f"{name} and {other_name}: fingers on the same nets differ in {sorted(set(rest.items()) ^ set(others.items()))}")
+        area, perimeter = defaultdict(float), defaultdict(float)
+        for finger_name, nets, _, parameters in fingers:
+            area[nets[0]] += value(parameters["ad"], finger_name)
+            area[nets[2]] += value(parameters["as"], finger_name)
+            perimeter[nets[0]] += value(parameters["pd"], finger_name)
+            perimeter[nets[2]] += value(parameters["ps"], finger_name)
+        width = value(first["w"], name) * len(fingers)
+        rest = " ".join(f"{key}={text}" for key, text in others.items() if key != "l")
+        out.append(f"{name} {drain} {gate} {source} {body} {model} w={show(width, 'u')} l={first['l']} ng={len(fingers)} "
+                   f"ad={show(area[drain], 'p')} as={show(area[source], 'p')} pd={show(perimeter[drain], 'u')} "
+                   f"ps={show(perimeter[source], 'u')}{' ' + rest if rest else ''}")
+    return "\n".join(out) + "\n"
+
+
 def cell_name(text):
     match = re.search(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
     if not match:
@@ -175,13 +234,17 @@ def main(arguments):
     except ImportError:
         raise MergeError(f"{name}: no layout module layout/{name}.py") from None
     devices = getattr(module, "RF_DEVICES", None)
-    if not devices:
-        raise MergeError(f"layout/{name}.py declares no RF_DEVICES")
-    merged = merge(text, devices).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, RF fingers merged")
+    if devices:
+        merged = merge(text, devices).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, RF fingers merged")
+    elif getattr(module, "MERGE_PARALLEL", False):
+        merged = merge_parallel(text).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, fingers merged")
+    else:
+        raise MergeError(f"layout/{name}.py declares neither RF_DEVICES nor MERGE_PARALLEL")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
     count = sum(1 for line in merged.splitlines() if finger(line, 0))
-    print(f"{target}: {count} MOS devices from {sum(device.cells * device.fingers for device in devices)} fingers")
+    fingers = sum(1 for number, line in enumerate(logical_lines(text), 1) if finger(line, number))
+    print(f"{target}: {count} MOS devices from {fingers} fingers")
     return 0
 
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from layout.lna_core import RF_DEVICES, RfDevice
-from layout.merge import MergeError, main, merge
+from layout.merge import MergeError, main, merge, merge_parallel
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 FINGERS = (CASES / "merge_fingers.spice").read_text()
@@ -113,3 +113,45 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
         main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")])
     with pytest.raises(MergeError, match="usage"):
         main([])
+
+
+PARALLEL = (CASES / "merge_parallel.spice").read_text()
+
+
+def test_parallel_fingers_become_one_device():
+    devices = mos_lines(merge_parallel(PARALLEL))
+    assert sorted(devices) == ["X0", "X5", "X6"]
+    switch = parameters(devices["X0"])
+    assert " ".join(devices["X0"].split()[1:5]) == "xunit0_drain gate0 vss vss"
+    assert switch["ng"] == "2"
+    assert number(switch["w"]) == pytest.approx(10.5e-6)
+    # xunit0_drain holds 1 + 3 pF and vss 2 + 4 pF, whichever way round each finger is written
+    assert number(switch["ad"]) == pytest.approx(4e-12)
+    assert number(switch["as"]) == pytest.approx(6e-12)
+    assert number(switch["pd"]) == pytest.approx(13e-6)
+    assert number(switch["ps"]) == pytest.approx(23e-6)
+    assert switch["pre_layout"] == "0"
+
+
+def test_shorted_dummies_are_dropped_and_other_lines_kept():
+    merged = merge_parallel(PARALLEL)
+    assert not re.search(r"^X[34] ", merged, re.MULTILINE)
+    for line in ("X2 out xunit0_drain cap_cmim l=4.9u w=4.9u", "Cw0 out vss 1.5e-14", ".ends cap_bank"):
+        assert line in merged.splitlines()
+
+
+def test_fingers_of_other_lengths_stay_apart():
+    devices = mos_lines(merge_parallel(PARALLEL))
+    assert parameters(devices["X5"])["l"] == "0.13u" and parameters(devices["X5"])["ng"] == "1"
+    assert parameters(devices["X6"])["l"] == "0.5u" and parameters(devices["X6"])["ng"] == "1"
+
+
+def test_parallel_merge_refuses_rf_and_garbled_fingers():
+    with pytest.raises(MergeError, match="RF finger"):
+        merge_parallel(PARALLEL.replace("l=0.13u pre_layout=0\nX1", "l=0.13u pre_layout=0 rfmode=1\nX1"))
+    with pytest.raises(MergeError, match="cannot read the number"):
+        merge_parallel(PARALLEL.replace("ad=4p", "ad=four"))
+    with pytest.raises(MergeError, match="differ"):
+        merge_parallel(PARALLEL.replace("as=3p ps=7u w=5.25u l=0.13u pre_layout=0", "as=3p ps=7u w=5.25u l=0.13u pre_layout=1"))
+    with pytest.raises(MergeError, match="no .ends"):
+        merge_parallel(PARALLEL.replace(".ends cap_bank", ""))

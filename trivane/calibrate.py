@@ -30,7 +30,7 @@ LATCH_CLOCK = "clk_n"
 # done's own clock edge still gives the latch a full pulse, which resets 25 ns later
 QUIET_AFTER_DONE = 30e-9
 # the supply current window of calibrate_tran.sp
-IDD_WINDOW = (2.02e-6, 2.12e-6)
+IDD_WINDOW = (1.925e-6, 1.975e-6)
 FULL_PULSE = 24e-9
 # The latch outputs rest at vss, so their band sits low enough to catch a runt that
 # stops short of half the supply.
@@ -194,6 +194,8 @@ def main():
     if any(np.isnan(last) for _, last in counts):
         raise SimulationError("a StrongARM latch output never switched in calibrate_tran.raw")
     last_transition = max(last for _, last in counts)
+    if last_transition >= IDD_WINDOW[0]:
+        raise SimulationError(f"the latch switched at {last_transition * 1e6:.4f} us, inside the supply current window")
     decision_edges = [CLOCK_FIRST_EDGE + (5 + 2 * code) * CLOCK_PERIOD for code in range(1, CODES)]
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
