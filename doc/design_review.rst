@@ -183,6 +183,126 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - The logic fault cuts the sweep short so code 15 is never applied.
      - controller_bench under tests/faults/logic_last_code_cycle.patch, where peak_15 holds 14.
 
+Review of the signed-off release
+--------------------------------
+
+The release signed off with the core and bank drawn was reviewed again, with short runs at one
+corner each, and so were the plan's later sections on the RF model, strong signals, the two
+modes and the five drawn blocks. An entry that waits for later work says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R23
+     - The core used the kit's plain MOS model. Its RF model gives a 100 um, 30-finger M1
+       42.6 ohm of gate input resistance, and the extraction, finger by finger, hid it.
+     - serious
+     - M1 and M2 are six rfnmos cells each with rfmode=1, and our own extracted netlist
+       (layout/merge.py) puts Magic's fingers back into the drawn cells.
+     - Done. M1's gate input resistance reads 8.8 ohm on the schematic at tt
+       (benches/gate_resistance.sp). NF with rfmode=1 is 2.78 dB at slow_hot, extracted,
+       in the noise_figure and core_noise_figure rows.
+   * - R24
+     - An off bank switch rested at vdd and reached 1.73 V at -20 dBm at fast_cold, and M2's
+       drain (out) reached 1.85 V against its bulk.
+     - serious
+     - The off drains rest at 5/9 of vdd from a divider in cap_bank, and M2 sits in an isolated
+       p-well with its body on mid. The bank is re-centred for the larger off capacitance.
+     - Done for high gain. benches/strong_ac.sp and strong_tran.sp print the largest terminal
+       voltages, held by strong_signal_oxide (1.5 V) and strong_signal_junction (1.6 V) at every
+       corner, with the fault tests/faults/strong_pullup_level_vdd.patch. The -10 dBm case waits
+       for the lowgain mode.
+   * - R25
+     - The comparator's latch kept clocking after calibration.
+     - serious
+     - A clock gate in the comparator takes cmp_en while clk is low, so the latch clock stops
+       after the pulse at done's own edge.
+     - Done. calibrate prints latch_transitions_after_done, held at 0 by
+       comparator_quiet_after_done at every corner. idd is read from 1.925 to 1.975 us, after
+       the last latch transition at 1.850 us.
+   * - R26
+     - The bank's fixed MIM returned to vss through about 24 ohm that a capacitance-only
+       extraction cannot see.
+     - serious
+     - The fixed MIM and every unit sit on a 6 um vss bus on four metals with via arrays,
+       with pins at both ends. The core's src and gate feeds are strapped likewise.
+     - Done. ``make resistance`` writes doc/resistance.rst: 0.25 ohm in series with the fixed
+       MIM, 3.85 ohm in the worst unit against a 4.76 ohm bound, 0.44 ohm at src and 0.67 ohm in
+       the gate feed, and 0.43 dB of gain at slow_hot for all of them together.
+   * - R27
+     - Each mismatch sample was a different die in every deck.
+     - serious
+     - Every gain figure of a sample comes from one netlist holding one draw.
+     - Waits for the model on one die, with the three remaining blocks drawn.
+   * - R28
+     - The model held its gain flat across the band.
+     - serious
+     - Block figures at 2.402, 2.44 and 2.480 GHz, interpolated.
+     - Waits for the model on one die.
+   * - R29
+     - The threshold was resolved to 0.02 dB against a window edge of 0.02 dB.
+     - minor
+     - The bench prints both edges of its bracket.
+     - Waits for the threshold rework with the drawn comparator.
+   * - R30
+     - The detector's follower and the comparator's first-stage device were 16 um fingers.
+     - minor
+     - Both are two 8 um fingers.
+     - Done. The detector slope and the threshold moved by under 2 %.
+   * - R31
+     - A fallback to a transient operating point passed unseen, and a missing reset of best
+       passed the reset test.
+     - minor
+     - The log reader fails on ngspice's fallback, and the reset test reads every register of
+       tune_ctrl through the hierarchy.
+     - Done. tests/test_ngspice.py and tests/test_ctrl.py (a patch that removes best's reset
+       is caught), and the row controller_reset_registers. The fixed-code deck's singular matrix
+       at src is a zero pivot at the first step from 0 V, and the deck now starts with gmin
+       stepping.
+   * - R32
+     - The documents reported the nominal agreement alone and named no run.
+     - minor
+     - Each figure names its run.
+     - Partly done: the README's results name the CI run. The agreement over samples waits for
+       the model on one die.
+   * - R33
+     - lowgain during a sweep would leave the tank up to 11 codes off.
+     - serious
+     - tune_ctrl turns the shunt on only after done.
+     - Waits for the lowgain mode.
+   * - R34
+     - The CI budget had no line for the new runs.
+     - serious
+     - Each run prints its CPU, and CI prints its total.
+     - Done for this release: .ci/run prints the total CPU of every child. calibrate costs
+       about 20 CPU minutes a corner, twice the plan's aim (see the README).
+   * - R35
+     - Faults in drawn blocks stopped reaching the simulated netlist, and drawing lna_bias closes
+       the replica loop for good.
+     - serious
+     - A fault in a drawn block patches its drawing script and schematic together with
+       build = "make layout"; replica_gate stays a port of its own.
+     - Done for the strong-signal fault and the layout fault. The bias filter fault moves to the
+       drawn lna_bias when it is drawn.
+   * - R36
+     - Two of the three new locked rows could not fail.
+     - serious
+     - The detector's figure is in dB of the tone, both step directions; the comparator's row
+       is its threshold in dB behind the drawn detector.
+     - Waits for the three remaining blocks drawn.
+   * - R37
+     - lowgain's compression at -10 dBm is set by M1, which a tank shunt does not touch.
+     - serious
+     - A core transient from -20 to -6 dBm comes first, then a switched attenuation ahead of M1
+       if M1 compresses first.
+     - Waits for the lowgain mode.
+
 Comparator threshold window
 ---------------------------
 

@@ -271,10 +271,10 @@ At tt (code 7) the largest oxide voltage is 1.58 V, drain to source of an off ba
 and the largest junction voltage is 1.68 V, M2's drain (out) to its bulk at vss. At fast_cold
 (code 11) they are 1.73 V and 1.85 V (extracted core and bank), while slow_hot and slow_cold
 stay within both limits. An off switch's drain rests
-at vdd and swings with out, and M2's drain is the tank node itself. The off drains are to
-rest near vdd/2 in cap_bank, and M2 is to sit in an isolated p-well with its body on mid in
-lna_core. The rows strong_signal_oxide and strong_signal_junction stand in signoff/pending
-until both are in.
+at vdd and swings with out, and M2's drain is the tank node itself. The off drains now rest at
+5/9 of vdd in cap_bank (next entry), and M2 sits in an isolated p-well with its body on mid in
+lna_core, so its drain-bulk voltage is out less mid. With both in, the rows
+strong_signal_oxide and strong_signal_junction are met at every corner.
 
 Devices wider than the model's range
 ------------------------------------
@@ -333,7 +333,24 @@ Time step collapse on a clock edge in the calibrate transient
 -------------------------------------------------------------
 With the mid-level bank, calibrate's transient at tt stopped on 'timestep too small' at a rising
 clock edge (125 ns with the first core layout, 75 ns with the redrawn one) where the bank's
-inputs did not change. Ideal resistors in place of the rhigh devices or an ideal capacitor in
-place of the hold MIM stopped the same way, and the previous bank ran through. The transient
-deck now runs at a reltol of 1e-4, as the threshold staircase does. Its first 300 ns took 257
-CPU seconds, against 256 s for the previous bank at the default reltol (extracted pair, tt).
+inputs did not change. ngspice named the branch of the bridge that drives b3, whose current is
+the pA that charges the driver's gates, so Newton could not settle it within the default
+abstol of 1 pA at an 8 ps step. Ideal resistors in place of the rhigh devices or an ideal
+capacitor in place of the hold MIM stopped the same way. A reltol of 1e-4 ran through but cost
+about 35 % more CPU, and 100 ohm in series with each bridge output also ran through. The deck
+now runs at an abstol of 0.1 nA, well under any current it measures, and all four corners run
+through (calibrate, extracted core and bank).
+
+Calibrate over its CPU aim
+--------------------------
+The calibrate bench was aimed at 10 CPU minutes a corner on a quiet machine. On the extracted
+core and bank its transient evaluates every MOS at each of the 247,500 steps of 8 ps, about
+2.8 Newton iterations a step, and a profile of its first 100 ns at tt shows the kit's PSP model
+taking about 65 % of the time with its power and logarithm calls, the NQS RF devices 6 % and
+the resistors 1.4 %. One rhigh a unit in the bank, the core's fingers merged into its twelve RF
+cells and the bank's 86 fingers merged into 43 devices (shorted dummies dropped) brought the
+whole bench from about 3,000 CPU seconds a corner in a loaded CI run to 1,170 to 1,240 CPU
+seconds with four corners running side by side on eight cores (``signoff sim
+signoff/trivane.toml calibrate -j 4``). The rest is the comparator's 81 devices, the bias's 25,
+the bank's 43 and the core, which the design needs, so the bench stays at about 20 CPU minutes
+a corner, twice its aim.
