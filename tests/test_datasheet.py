@@ -64,3 +64,21 @@ def test_model_table_known_rows_and_bad_tables(tmp_path):
         datasheet.model_table(CASES / "datasheet_values.csv")
     with pytest.raises(DataError):
         datasheet.model_table(tmp_path / "none.log")
+
+
+def test_compression_table_from_a_bench_log():
+    levels, gains = datasheet.compression_table(CASES / "compression_tt.log")
+    assert levels[0] == -30.0 and levels[-1] == -13.0
+    assert gains[0] > gains[-1] + 1
+
+
+def test_garbled_compression_table_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("input_dbm  gain_db\n    -30.0   twenty\n")
+    with pytest.raises(DataError):
+        datasheet.compression_table(log)
+    log.write_text("code = 7\n")
+    with pytest.raises(DataError):
+        datasheet.compression_table(log)
+    with pytest.raises(DataError):
+        datasheet.compression_table(tmp_path / "none.log")

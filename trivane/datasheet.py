@@ -243,6 +243,40 @@ def plot_model(plt, spec, out):
     save(fig, out / "model_agreement.png")
 
 
+def compression_table(path):
+    """Input level and gain of each step, from the table that the compression bench prints."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such log")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split() == ["input_dbm", "gain_db"])
+    except StopIteration:
+        raise DataError(f"{path}: no compression table") from None
+    levels, gains = [], []
+    for line in lines[start + 1:]:
+        parts = line.split()
+        if len(parts) != 2 or "=" in line:
+            break
+        try:
+            levels.append(float(parts[0]))
+            gains.append(float(parts[1]))
+        except ValueError:
+            raise DataError(f"{path}: unparsed compression table line {line!r}") from None
+    if len(levels) < 2:
+        raise DataError(f"{path}: the compression table has {len(levels)} steps")
+    return levels, gains
+
+
+def plot_compression(plt, spec, out):
+    fig, axes = figure(plt, "Gain against input level, high gain", "Available input (dBm)", "Gain (dB)")
+    for corner in CORNERS:
+        levels, gains = compression_table(spec / "compression" / corner / "command.log")
+        axes.plot(levels, gains, marker="o", markersize=3, label=corner)
+    axes.legend(fontsize=7)
+    save(fig, out / "compression.png")
+
+
 # Tables and files
 
 def number(value):
@@ -313,6 +347,7 @@ def main(argv=None):
     plot_transient(plt, spec / "calibrate" / "tt", out)
     plot_threshold(plt, values, out)
     plot_model(plt, spec, out)
+    plot_compression(plt, spec, out)
     (out / "datasheet_results.rst").write_text(results_table(spec_rows(), values, f"the run in {args.run}"))
     write_files(spec, codes, Path(args.build))
     return 0
