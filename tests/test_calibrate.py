@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trivane.calibrate import logic_edges, short_clock_pulses, transitions_after
+from trivane.calibrate import logic_edges, quiet_levels, short_clock_pulses, transitions_after
 from trivane.ngspice import SimulationError
 
 VDD = 1.2
@@ -98,3 +98,71 @@ def test_a_pulse_that_starts_late_is_short():
     decisions = [375e-9]
     wave = clock_n(TIMES, [375e-9 + 5e-9])
     assert short_clock_pulses(TIMES, wave, VDD, decisions) == 1
+
+
+# Quiet window after done: clk_n held high, both latch outputs held low
+QUIET_START = 600e-9
+
+
+def bump(times, start, width, height, edge=0.1e-9):
+    """A trapezoid of the given height starting at start, flat for width."""
+    up = np.clip((times - start) / edge, 0, 1)
+    down = np.clip((times - start - width) / edge, 0, 1)
+    return height * (up - down)
+
+
+def test_quiet_levels_of_a_quiet_window():
+    clock = clock_n(TIMES, [475e-9, 525e-9])
+    latch = [latch_output(TIMES, [475e-9, 525e-9]), np.zeros_like(TIMES)]
+    lowest, highest = quiet_levels(TIMES, clock, latch, VDD, QUIET_START)
+    assert lowest == pytest.approx(1.0)
+    assert highest == pytest.approx(0.0)
+
+
+def test_a_clock_dip_after_the_start_is_caught():
+    clock = clock_n(TIMES, [525e-9]) - bump(TIMES, 800e-9, 1e-9, 0.2 * VDD)
+    lowest, _ = quiet_levels(TIMES, clock, [np.zeros_like(TIMES)], VDD, QUIET_START)
+    assert lowest == pytest.approx(0.8)
+    # a whole latch pulse after the start reads as a clock at vss
+    lowest, _ = quiet_levels(TIMES, clock_n(TIMES, [625e-9]), [np.zeros_like(TIMES)], VDD, QUIET_START)
+    assert lowest == pytest.approx(0.0)
+
+
+def test_a_latch_runt_in_either_output_is_caught():
+    clock = np.full_like(TIMES, VDD)
+    quiet = 0.02 * VDD * np.sin(2 * np.pi * 2.44e9 * TIMES)
+    runt = latch_output(TIMES, [900e-9], high=0.15 * VDD, width=0.5e-9)
+    for latch in ([quiet, runt], [runt, quiet]):
+        assert quiet_levels(TIMES, clock, latch, VDD, QUIET_START)[1] == pytest.approx(0.15)
+    assert quiet_levels(TIMES, clock, [quiet, quiet], VDD, QUIET_START)[1] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_levels_before_the_start_do_not_count():
+    clock = clock_n(TIMES, [560e-9], width=25e-9)
+    latch = [latch_output(TIMES, [560e-9], width=20e-9), np.zeros_like(TIMES)]
+    lowest, highest = quiet_levels(TIMES, clock, latch, VDD, QUIET_START)
+    assert lowest == pytest.approx(1.0)
+    assert highest == pytest.approx(0.0)
+    # the same pulse ending inside the window shows
+    lowest, highest = quiet_levels(TIMES, clock, latch, VDD, 575e-9)
+    assert lowest == pytest.approx(0.0)
+    assert highest == pytest.approx(1.0)
+
+
+def test_garbled_or_missing_quiet_inputs_fail():
+    clock = np.full_like(TIMES, VDD)
+    latch = [np.zeros_like(TIMES)]
+    with pytest.raises(SimulationError, match="matching"):
+        quiet_levels(TIMES, clock[:-1], latch, VDD, QUIET_START)
+    with pytest.raises(SimulationError, match="matching"):
+        quiet_levels(TIMES, clock, [latch[0][:10]], VDD, QUIET_START)
+    with pytest.raises(SimulationError, match="finite"):
+        quiet_levels(TIMES, np.where(TIMES > 7e-7, np.nan, VDD), latch, VDD, QUIET_START)
+    with pytest.raises(SimulationError, match="rise"):
+        quiet_levels(TIMES[::-1], clock, latch, VDD, QUIET_START)
+    with pytest.raises(SimulationError, match="no latch output"):
+        quiet_levels(TIMES, clock, [], VDD, QUIET_START)
+    with pytest.raises(SimulationError, match="before the quiet window"):
+        quiet_levels(TIMES, clock, latch, VDD, 1e-6)
+    with pytest.raises(SimulationError, match="positive"):
+        quiet_levels(TIMES, clock, latch, 0.0, QUIET_START)

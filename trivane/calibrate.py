@@ -88,6 +88,26 @@ def transitions_after(times, wave, vdd, start):
     return sum(1 for time_s, _ in edges if time_s > start), last
 
 
+def quiet_levels(times, clock_n, latch_waves, vdd, start):
+    """Lowest level of the latch clock and highest of any latch output from start to the end, in vdd.
+
+    Every sample from start on counts, so a dip of clk_n or a runt on a latch output shows
+    however short it is.
+    """
+    times = np.asarray(times, dtype=float)
+    waves = [np.asarray(clock_n, dtype=float)] + [np.asarray(wave, dtype=float) for wave in latch_waves]
+    if not latch_waves:
+        raise SimulationError("no latch output to read")
+    for wave in waves:
+        logic_edges(times, wave, vdd)
+    window = times >= start
+    if np.count_nonzero(window) < 2:
+        raise SimulationError(f"the run ends at {times[-1] * 1e9:.1f} ns, before the quiet window starts")
+    clock_lowest = float(np.min(waves[0][window])) / vdd
+    latch_highest = max(float(np.max(wave[window])) for wave in waves[1:]) / vdd
+    return clock_lowest, latch_highest
+
+
 def short_clock_pulses(times, clock_n, vdd, edges, width=FULL_PULSE, lead=1e-9, lag=2e-9):
     """Rising clk edges whose latch clock (low while the latch evaluates) misses a full low pulse."""
     changes = logic_edges(times, clock_n, vdd)
@@ -191,6 +211,7 @@ def main():
     except DataError as error:
         raise SimulationError(str(error)) from None
     counts = [transitions_after(times, wave, vdd, t_done + QUIET_AFTER_DONE) for wave in latch]
+    clock_lowest, latch_highest = quiet_levels(times, clock_n, latch, vdd, t_done + QUIET_AFTER_DONE)
     if any(np.isnan(last) for _, last in counts):
         raise SimulationError("a StrongARM latch output never switched in calibrate_tran.raw")
     last_transition = max(last for _, last in counts)
@@ -217,6 +238,8 @@ def main():
         "gate_error_cycle5_mv": gate_error_mv,
         "latch_transitions_after_done": sum(count for count, _ in counts),
         "last_latch_transition_us": last_transition * 1e6,
+        "clk_n_lowest_after_done": clock_lowest,
+        "latch_highest_after_done": latch_highest,
         "short_decision_pulses": short_clock_pulses(times, clock_n, vdd, decision_edges),
         "cpu_s": children.ru_utime + children.ru_stime,
         "wall_s": time.time() - started,
