@@ -1,8 +1,9 @@
 // Tank tuning controller for Trivane.
-// After en rises and is synchronised, it applies each bank code for two 50 ns cycles,
-// arms the comparator in the second cycle, and keeps the last code that the comparator
-// called better, with code 0 forced in as the first best. At cycle 36 it applies the
-// best code, raises done and powers the detector and comparator down until the next wake-up.
+// After en rises and is synchronised, it applies each bank code for two 50 ns cycles, arms
+// the comparator in the second cycle and keeps the last code that the comparator called
+// better, with code 0 forced in as the first best. At cycle 36 it applies the best code,
+// raises done and powers the detector and comparator down until the next wake-up. manual
+// passes code_in straight to code and, once synchronised, stops the sweep.
 module tune_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,6 +25,7 @@ module tune_ctrl (
     localparam int DoneCycle = 36;
 
     logic [1:0] en_sync;
+    logic [1:0] manual_sync;
     logic       busy;
     logic [5:0] cycle;
     logic [3:0] sweep_code;
@@ -31,12 +33,18 @@ module tune_ctrl (
     logic       sweep_on;
     logic       arm_q;
     logic       force_q;
+    logic       cmp_en_q;
     logic       done_q;
 
-    // en synchroniser
+    // en and manual synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) en_sync <= 2'b00;
-        else        en_sync <= {en_sync[0], en};
+        if (!rst_n) begin
+            en_sync     <= 2'b00;
+            manual_sync <= 2'b00;
+        end else begin
+            en_sync     <= {en_sync[0], en};
+            manual_sync <= {manual_sync[0], manual};
+        end
     end
 
     // Sweep sequencer, codes change on rising edges
@@ -47,7 +55,7 @@ module tune_ctrl (
             sweep_code <= '0;
             sweep_on   <= 1'b0;
             done_q     <= 1'b0;
-        end else if (!en_sync[1] || manual) begin
+        end else if (!en_sync[1] || manual_sync[1]) begin
             busy     <= 1'b0;
             cycle    <= '0;
             sweep_on <= 1'b0;
@@ -70,14 +78,19 @@ module tune_ctrl (
         end
     end
 
-    // Strobes launched on falling edges so that they are steady through each high half
+    // Strobes launched on falling edges so that they are steady through each high half.
+    // cmp_en is launched there too, because the comparator's clock gate takes it while clk
+    // is low: a change 25 ns from either rising edge can never give the latch a short pulse.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            arm_q   <= 1'b0;
-            force_q <= 1'b0;
+            arm_q    <= 1'b0;
+            force_q  <= 1'b0;
+            cmp_en_q <= 1'b0;
         end else begin
-            force_q <= busy && en_sync[1] && cycle == 6'(ForceCycle);
-            arm_q   <= busy && en_sync[1] && !cycle[0] && cycle > 6'(ForceCycle) && cycle <= 6'(LastCodeCycle);
+            force_q  <= busy && en_sync[1] && !manual_sync[1] && cycle == 6'(ForceCycle);
+            arm_q    <= busy && en_sync[1] && !manual_sync[1] && !cycle[0] && cycle > 6'(ForceCycle)
+                        && cycle <= 6'(LastCodeCycle);
+            cmp_en_q <= sweep_on && !manual_sync[1];
         end
     end
 
@@ -88,11 +101,11 @@ module tune_ctrl (
         else if (arm_q && better)   best <= sweep_code;
     end
 
-    assign code   = manual ? code_in : sweep_code;
-    assign arm    = arm_q && !manual;
-    assign force_best = force_q && !manual;
-    assign det_en = sweep_on && !manual;
-    assign cmp_en = sweep_on && !manual;
-    assign done   = done_q;
+    assign code       = manual ? code_in : sweep_code;
+    assign arm        = arm_q;
+    assign force_best = force_q;
+    assign det_en     = sweep_on;
+    assign cmp_en     = cmp_en_q;
+    assign done       = done_q;
 
 endmodule

@@ -12,6 +12,7 @@ module tune_ctrl_bench;
     localparam real NoiseBoundDb = 0.09;
     localparam int  NoiseSeeds = 4;
     localparam int  DetailLines = 6;
+    localparam int  NoStop = 1000;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -33,7 +34,10 @@ module tune_ctrl_bench;
     string      case_name = "power-up";
     bit         watch_edges = 1'b0;
     logic [3:0] code_before;
+    logic       cmp_en_before;
     logic [3:0] held_code;
+    realtime    last_rise = -1.0;
+    realtime    last_fall = -1.0;
 
     tune_ctrl dut (
         .clk        (clk),
@@ -85,13 +89,23 @@ module tune_ctrl_bench;
         end
     endtask
 
-    // Strobes may move only on falling edges and the code only on rising edges
-    always @(arm or force_best) begin
-        if (watch_edges && clk !== 1'b0) fail($sformatf("arm or force moved in a high half at %0t", $time));
+    // Outside reset, cmp_en and the strobes move only on falling edges, det_en and done only on
+    // rising edges, and the code only in high halves unless manual passes code_in through.
+    always @(posedge clk) last_rise = $realtime;
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(cmp_en or arm or force_best) begin
+        if (rst_n === 1'b1 && $realtime != last_fall)
+            fail($sformatf("cmp_en, arm or force moved off a falling edge at %0t", $time), 1'b1);
+    end
+
+    always @(det_en or done) begin
+        if (rst_n === 1'b1 && $realtime != last_rise)
+            fail($sformatf("det_en or done moved off a rising edge at %0t", $time), 1'b1);
     end
 
     always @(code) begin
-        if (watch_edges && clk !== 1'b1) fail($sformatf("code moved in a low half at %0t", $time));
+        if (watch_edges && manual === 1'b0 && clk !== 1'b1) fail($sformatf("code moved in a low half at %0t", $time));
     end
 
     // Gain curves, in dB
@@ -124,44 +138,61 @@ module tune_ctrl_bench;
     task automatic raise_en();
         wait_low();
         code_before = code;
+        cmp_en_before = cmp_en;
         en = 1'b1;
     endtask
+
+    function automatic logic [3:0] sweep_code_at(input int n);
+        if (n < 2)              return code_before;
+        else if (n < 4)         return 4'd0;
+        else if (n < DoneCycle) return 4'((n - 4) / 2);
+        else                    return held_code;
+    endfunction
 
     // Cycle n is the clock period that starts at rising edge n, where edge 0 is the first rising
     // edge at which en is high (en is raised in the low half before it). Each cycle is checked
     // in the middle of its high half and in the middle of its low half. force and arm belong to
     // the cycle whose high half they cover, so force in cycle 5 is launched on the falling edge
-    // of cycle 4 and dropped on the falling edge of cycle 5.
-    task automatic check_cycle(input int n, input bit high, input int wanted_code, input int tolerance);
+    // of cycle 4 and dropped on the falling edge of cycle 5. cmp_en is launched on falling edges
+    // too, from cycle 2 to cycle 36, so it is high from the low half of cycle 2 to the high half
+    // of cycle 36, and in the high half of cycle 0 it still holds what it held before en rose.
+    // stop is the rising edge at which a synchronised manual reaches the sequencer: the
+    // sequencer clears at the edge after it, and every strobe launched from it on is low.
+    task automatic check_cycle(input int n, input bit high, input int wanted_code, input int tolerance,
+                               input int stop = NoStop);
         string where;
         bit    sweep_on;
+        bit    cmp_en_wanted;
         bit    force_wanted;
         bit    arm_wanted;
-        int    code_wanted;
 
         if (high) where = $sformatf("cycle %0d, high half", n);
         else      where = $sformatf("cycle %0d, low half", n);
-        sweep_on = n >= 2 && n < DoneCycle;
-        force_wanted = high ? n == 5 : n == 4;
-        arm_wanted = high ? (n % 2 == 1 && n >= 7 && n <= 35) : (n % 2 == 0 && n >= 6 && n <= 34);
+        sweep_on = n >= 2 && n < DoneCycle && n <= stop;
+        if (high) begin
+            cmp_en_wanted = n == 0 ? cmp_en_before : n >= 3 && n <= DoneCycle && n <= stop;
+            force_wanted = n == 5 && n <= stop;
+            arm_wanted = n % 2 == 1 && n >= 7 && n <= 35 && n <= stop;
+        end else begin
+            cmp_en_wanted = n >= 2 && n < DoneCycle && n < stop;
+            force_wanted = n == 4 && n < stop;
+            arm_wanted = n % 2 == 0 && n >= 6 && n <= 34 && n < stop;
+        end
 
         expect_bit("det_en", det_en, sweep_on, where);
-        expect_bit("cmp_en", cmp_en, sweep_on, where);
+        expect_bit("cmp_en", cmp_en, cmp_en_wanted, where);
         expect_bit("force", force_best, force_wanted, where);
         expect_bit("arm", arm, arm_wanted, where);
-        expect_bit("done", done, n >= DoneCycle, where);
+        expect_bit("done", done, n >= DoneCycle && n <= stop, where);
 
-        if (n < 2)               code_wanted = code_before;
-        else if (n < 4)          code_wanted = 0;
-        else if (n < DoneCycle)  code_wanted = (n - 4) / 2;
-        else                     code_wanted = held_code;
-
-        if (n == DoneCycle && high) begin
+        if (manual === 1'b1) begin
+            if (code !== code_in) fail($sformatf("code %0d, code_in %0d, %s", code, code_in, where));
+        end else if (n == DoneCycle && high) begin
             held_code = code;
             if ($isunknown(code) || distance(code, wanted_code) > tolerance)
                 fail($sformatf("held code %0d, expected %0d within %0d", code, wanted_code, tolerance), 1'b1);
-        end else if (code !== 4'(code_wanted)) begin
-            fail($sformatf("code %0d, expected %0d, %s", code, code_wanted, where));
+        end else if (code !== sweep_code_at(n)) begin
+            fail($sformatf("code %0d, expected %0d, %s", code, sweep_code_at(n), where));
         end
     endtask
 
@@ -219,6 +250,83 @@ module tune_ctrl_bench;
         expect_bit("arm", arm, 1'b0, where);
         expect_bit("done", done, 1'b0, where);
         if (code !== code_in) fail($sformatf("code %0d, code_in %0d, %s", code, code_in, where));
+    endtask
+
+    task automatic manual_code_in(input int n, input bit high);
+        if (manual === 1'b1) begin
+            code_in = 4'((5 * n + (high ? 3 : 11)) % 16);
+            #1;
+        end
+    endtask
+
+    // manual rises in cycle rise_cycle of a sweep (high or low half), reaches the sequencer
+    // at the second rising edge after that and stays high for held_cycles more cycles. It
+    // then falls with en still high, and the sweep starts again from code 0, counting from
+    // the first rising edge after manual fell.
+    task automatic manual_interrupt(input int rise_cycle, input bit rise_high, input int held_cycles,
+                                    input int first_peak, input int second_peak);
+        int         stop;
+        logic [3:0] stale_code;
+
+        stop = rise_cycle + 2;
+        set_peak(first_peak);
+        raise_en();
+        watch_edges = 1'b1;
+        for (int n = 0; n <= stop + held_cycles; n++) begin
+            @(posedge clk);
+            #(HalfPeriod / 2);
+            if (n == rise_cycle && rise_high) manual = 1'b1;
+            manual_code_in(n, 1'b1);
+            check_cycle(n, 1'b1, first_peak, 0, stop);
+            #(HalfPeriod);
+            if (n == rise_cycle && !rise_high) manual = 1'b1;
+            manual_code_in(n, 1'b0);
+            check_cycle(n, 1'b0, first_peak, 0, stop);
+        end
+        watch_edges = 1'b0;
+
+        // the code that the sequencer held when it stopped comes back
+        stale_code = stop >= DoneCycle ? 4'(first_peak) : sweep_code_at(stop);
+        wait_low();
+        manual = 1'b0;
+        #1;
+        if (code !== stale_code) fail($sformatf("code %0d after manual fell, expected %0d", code, stale_code));
+        code_before = stale_code;
+        cmp_en_before = 1'b0;
+        set_peak(second_peak);
+        check_sweep(LastCheckedCycle, second_peak, 0);
+        drop_en(6);
+    endtask
+
+    // With en low while manual is high, the sequencer stays idle when manual falls and
+    // the code goes back to the one held before manual rose.
+    task automatic manual_then_idle(input int peak);
+        set_peak(peak);
+        raise_en();
+        check_sweep(LastCheckedCycle, peak, 0);
+        wait_low();
+        manual = 1'b1;
+        for (int n = 0; n < 6; n++) begin
+            @(posedge clk);
+            #(HalfPeriod / 2);
+            manual_code_in(n, 1'b1);
+            if (n >= 2) expect_manual($sformatf("cycle %0d after manual rose", n));
+            if (n == 2) en = 1'b0;
+        end
+        wait_low();
+        manual = 1'b0;
+        #1;
+        for (int n = 0; n < 8; n++) begin
+            expect_bit("det_en", det_en, 1'b0, $sformatf("cycle %0d after manual fell", n));
+            expect_bit("cmp_en", cmp_en, 1'b0, $sformatf("cycle %0d after manual fell", n));
+            expect_bit("force", force_best, 1'b0, $sformatf("cycle %0d after manual fell", n));
+            expect_bit("arm", arm, 1'b0, $sformatf("cycle %0d after manual fell", n));
+            expect_bit("done", done, 1'b0, $sformatf("cycle %0d after manual fell", n));
+            if (code !== held_code) fail($sformatf("code %0d after manual fell with en low, expected the held %0d",
+                                                   code, held_code));
+            @(posedge clk);
+            #(HalfPeriod / 2);
+        end
     endtask
 
     initial begin
@@ -381,6 +489,24 @@ module tune_ctrl_bench;
         wait_low();
         manual = 1'b0;
         full_sweep(9, 0);
+        end_case();
+
+        // manual rises in every cycle of a sweep in turn, in the low half on even cycles and the
+        // high half on odd ones, and falls four cycles after it stops the sequencer
+        for (int rise = 0; rise <= LastCheckedCycle; rise++) begin
+            begin_case($sformatf("manual_at_cycle_%0d", rise));
+            manual_interrupt(rise, rise % 2 == 1, 4, (5 * rise + 2) % 16, (7 * rise + 9) % 16);
+            end_case();
+        end
+
+        begin_case("manual_long_after_done");
+        manual_interrupt(40, 1'b0, 20, 12, 5);
+        end_case();
+
+        begin_case("manual_with_en_low_holds");
+        manual_then_idle(10);
+        set_peak(6);
+        full_sweep(6, 0);
         end_case();
 
         $display("%0d cases, %0d failed", cases, failed_cases);

@@ -1,13 +1,16 @@
-// Reset test of tune_ctrl: counts output and register bits that are X or Z once rst_n is released
+// Reset test of tune_ctrl: counts output and register bits that are X or Z in reset and after it
 `timescale 1ns / 1ps
 
 module tune_ctrl_reset;
 
     localparam real HalfPeriod = 25.0;
     localparam int  CheckedCycles = 100;
+    localparam int  HeldChecks = 4;
+    localparam int  RunningResetCycles = 4;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
+    bit         clock_running = 1'b0;
     logic       en;
     logic       better;
     logic       manual;
@@ -39,7 +42,10 @@ module tune_ctrl_reset;
         .done       (done)
     );
 
-    always #(HalfPeriod) clk = ~clk;
+    always begin
+        wait (clock_running);
+        #(HalfPeriod) clk = ~clk;
+    end
 
     task automatic count_unknown(input string where);
         logic [9:0] outputs;
@@ -58,17 +64,20 @@ module tune_ctrl_reset;
     // Every register of tune_ctrl, read through the hierarchy, because a register whose
     // reset is missing can stay hidden behind a later load (best is forced to code 0 at
     // cycle 5 before any output shows it).
-    task automatic count_unknown_registers();
-        logic [20:0] registers;
-        registers = {dut.en_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
-                     dut.sweep_on, dut.arm_q, dut.force_q, dut.done_q};
+    task automatic count_unknown_registers(input string where);
+        logic [23:0] registers;
+        int          count;
+        registers = {dut.en_sync, dut.manual_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
+                     dut.sweep_on, dut.arm_q, dut.force_q, dut.cmp_en_q, dut.done_q};
+        count = 0;
         for (int bit_index = 0; bit_index < $bits(registers); bit_index++) begin
-            if ($isunknown(registers[bit_index])) unknown_registers++;
+            if ($isunknown(registers[bit_index])) count++;
         end
-        if (unknown_registers > 0)
-            $display("%0d unknown register bits after reset: en_sync %b busy %b cycle %b sweep_code %b best %b sweep_on %b arm_q %b force_q %b done_q %b",
-                     unknown_registers, dut.en_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
-                     dut.sweep_on, dut.arm_q, dut.force_q, dut.done_q);
+        if (count > 0)
+            $display("%0d unknown register bits %s: en_sync %b manual_sync %b busy %b cycle %b sweep_code %b best %b sweep_on %b arm_q %b force_q %b cmp_en_q %b done_q %b",
+                     count, where, dut.en_sync, dut.manual_sync, dut.busy, dut.cycle, dut.sweep_code, dut.best,
+                     dut.sweep_on, dut.arm_q, dut.force_q, dut.cmp_en_q, dut.done_q);
+        unknown_registers += count;
     endtask
 
     // en high long enough for a whole sweep, then shorter pulses, with manual over part of one
@@ -87,20 +96,39 @@ module tune_ctrl_reset;
 
     initial begin
         en = 1'($random(seed));
-        manual = 1'b0;
+        manual = 1'($random(seed));
         random_inputs();
 
-        // reset with random inputs and en moving
-        repeat (4) begin
+        // Reset with the clock held low, so a register with no reset branch stays unknown
+        // and no clock edge can flush it.
+        #1;
+        rst_n = 1'b0;
+        for (int check = 0; check < HeldChecks; check++) begin
+            #(2 * HalfPeriod);
+            en = 1'($random(seed));
+            manual = 1'($random(seed));
+            random_inputs();
+            #1;
+            count_unknown($sformatf("in reset with the clock held, check %0d", check));
+        end
+        count_unknown_registers("in reset with the clock held");
+
+        // then with the clock running and the inputs moving in each low half
+        clock_running = 1'b1;
+        repeat (RunningResetCycles) begin
             @(negedge clk);
             #(HalfPeriod / 2);
             en = 1'($random(seed));
+            manual = 1'($random(seed));
             random_inputs();
+            #1;
+            count_unknown("in reset with the clock running");
         end
+        manual = 1'b0;
         rst_n = 1'b1;
         #1;
         count_unknown("just after rst_n rose");
-        count_unknown_registers();
+        count_unknown_registers("just after rst_n rose");
 
         for (int cycle = 0; cycle < CheckedCycles; cycle++) begin
             @(posedge clk);

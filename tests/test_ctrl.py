@@ -98,14 +98,37 @@ def test_reset_test_reads_every_register():
     assert "best" in checked
 
 
-def test_missing_reset_of_best_is_caught(tmp_path):
+def patched_copy(tmp_path, patch_name):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     shutil.copytree(ROOT / "tb", tmp_path / "tb")
-    patch = subprocess.run(["patch", "-p1", "-i", str(CASES / "ctrl_best_reset_removed.patch")],
+    patch = subprocess.run(["patch", "-p1", "-i", str(CASES / patch_name)],
                            cwd=tmp_path, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
+
+
+def test_missing_reset_of_best_is_caught(tmp_path):
+    patched_copy(tmp_path, "ctrl_best_reset_removed.patch")
     assert run("reset", tmp_path, tmp_path) > 0
     log = (tmp_path / "tune_ctrl_reset.log").read_text()
-    # the outputs alone would not show it
+    # the outputs alone would not show it; best is read with the clock held and after release
     assert "unknown_outputs = 0" in log
-    assert read_count(log, "unknown_registers") == 4
+    assert read_count(log, "unknown_registers") == 8
+
+
+def test_missing_reset_of_en_sync_is_caught(tmp_path):
+    patched_copy(tmp_path, "ctrl_en_sync_reset_removed.patch")
+    assert run("reset", tmp_path, tmp_path) > 0
+    log = (tmp_path / "tune_ctrl_reset.log").read_text()
+    # the running clock flushes en_sync before release, so only the held clock shows it
+    assert read_count(log, "unknown_registers") == 2
+    assert "2 unknown register bits in reset with the clock held" in log
+    assert "unknown register bits just after rst_n rose" not in log
+
+
+def test_planted_logic_fault_applies_and_fails_the_bench(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    shutil.copytree(ROOT / "tb", tmp_path / "tb")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/logic_last_code_cycle.patch")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    assert run("bench", tmp_path, tmp_path) > 0
