@@ -33,14 +33,15 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
-xbias iref en cmp_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias nbias vdd 0 lna_bias
 
 * controls as tune_ctrl drives them, 100 ps edges, rising clk edge n at n*50 ns
-* det_en and cmp_en rise at edge 2, force is high from 4.5 to 5.5, and arm k
+* det_en rises at edge 2 and cmp_en at 2.5, force is high from 4.5 to 5.5, and arm k
 * from 4.5+2k to 5.5+2k, so the decision on code k falls on edge 5+2k.
 vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n)
 rclock clock_source clk 100
-venable cmp_en 0 pwl(0 {enable_start} 100.5n {enable_start} 100.6n {vdd})
+vdetector_enable det_en 0 pwl(0 {enable_start} 100.5n {enable_start} 100.6n {vdd})
+vcomparator_enable cmp_en 0 pwl(0 {enable_start} 125.5n {enable_start} 125.6n {vdd})
 vforce force 0 pwl(0 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
 varm arm 0 pulse(0 {vdd} 325n 100p 100p 49.9n 100n 15)
 
@@ -61,7 +62,7 @@ vin in 0 pwl(0 {level0} 299.5n {level0} 300.5n {level1}
 + 1599.5n {level13} 1600.5n {level14}
 + 1699.5n {level14} 1700.5n {level15})
 
-xdet in det cmp_en nbias vdd 0 env_detector
+xdet in det det_en nbias vdd 0 env_detector
 cwire_det det 0 5f
 xcmp det arm force clk cmp_en better nbias vdd 0 sample_comparator
 
