@@ -354,3 +354,17 @@ seconds with four corners running side by side on eight cores (``signoff sim
 signoff/trivane.toml calibrate -j 4``). The rest is the comparator's 81 devices, the bias's 25,
 the bank's 43 and the core, which the design needs, so the bench stays at about 20 CPU minutes
 a corner, twice its aim.
+
+cmp_en decoded from an asynchronous manual
+------------------------------------------
+cmp_en was sweep_on and not manual, decoded after the flops, so manual, which has no timing
+of its own, could drop it at any moment (the design review, R42). The comparator's clock gate
+takes cmp_en while clk is low and holds it while clk is high, so a fall in the last few hundred
+picoseconds of a low half would race the next rising edge and could give the latch one short
+pulse. cmp_en now comes from a flop on the falling edge of clk, fed by sweep_on and by manual
+after a two-flop synchroniser, so it only changes 25 ns from either rising edge. It rises in the
+low half of cycle 2 and falls in the low half of cycle 36, which gives the latch the same pulses
+as before: calibrate at tt (extracted core and bank) holds code 7 with every measure of the
+transient unchanged, clk_n stays above 0.988 vdd and the latch outputs under 0.0004 vdd from
+30 ns after done, and no decision pulse is short. rst_n still clears cmp_en at once, because
+every register must reset with the clock stopped.
