@@ -80,7 +80,8 @@ module tune_ctrl (
 
     // Strobes launched on falling edges so that they are steady through each high half.
     // cmp_en is launched there too, because the comparator's clock gate takes it while clk
-    // is low: a change 25 ns from either rising edge can never give the latch a short pulse.
+    // is low, and a change 25 ns from either rising edge cannot race the gate. rst_n still
+    // clears it at once, since every register must reset with the clock stopped.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             arm_q    <= 1'b0;
