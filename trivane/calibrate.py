@@ -248,7 +248,7 @@ def main():
     for code in range(CODES):
         row = codes[code]
         print(f"{code:4d}  {row['gain_db']:7.2f}  {row['ripple_db']:9.2f}  {row['s11_db']:6.2f}")
-    print(f"idd is averaged from {IDD_WINDOW[0] * 1e6:.2f} to {IDD_WINDOW[1] * 1e6:.2f} us; "
+    print(f"idd is averaged from {IDD_WINDOW[0] * 1e6:.3f} to {IDD_WINDOW[1] * 1e6:.3f} us; "
           f"the latch last switched at {last_transition * 1e6:.4f} us")
     print_figures(report)
     return 0
