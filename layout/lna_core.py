@@ -7,6 +7,7 @@ from pathlib import Path
 
 import gdstk
 
+from .isolbox import Isolbox
 from .pcells import (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
                      VIA4, device, label)
 
@@ -63,6 +64,13 @@ M2_Y = 8.25
 ROW_WIDTH = CELL_PITCH * (CELLS - 1) + CELL_WIDTH
 ISOLBOX_INNER = (-1.0, 7.45, ROW_WIDTH + 1.0, 14.45)
 NWELL_RING = 1.05
+
+# Read by layout.merge, which adds the junctions of each isolbox as capacitors
+ISOLBOXES = (
+    Isolbox("m2", length=round(ISOLBOX_INNER[2] - ISOLBOX_INNER[0] + 2 * NWELL_RING, 2),
+            width=round(ISOLBOX_INNER[3] - ISOLBOX_INNER[1] + 2 * NWELL_RING, 2),
+            pwell="mid", nwell="vdd", substrate="vss"),
+)
 NWELL_CONTACTS_Y = ISOLBOX_INNER[3] + 0.54
 
 # Buses
@@ -178,9 +186,8 @@ def build():
     # The PCell's own terminal texts are dropped so that they cannot name nets.
     for text in list(rf_cell.labels):
         rf_cell.remove(text)
-    isolbox = device("isolbox", "lna_core_isolbox",
-                     l=f"{ISOLBOX_INNER[2] - ISOLBOX_INNER[0] + 2 * NWELL_RING:.2f}u",
-                     w=f"{ISOLBOX_INNER[3] - ISOLBOX_INNER[1] + 2 * NWELL_RING:.2f}u", cont_ring="O")
+    well = ISOLBOXES[0]
+    isolbox = device("isolbox", "lna_core_isolbox", l=f"{well.length:.2f}u", w=f"{well.width:.2f}u", cont_ring="O")
     cex = device("cmim", "lna_core_cex", w="15.5u", l="15.5u")
     cin = device("cmim", "lna_core_cin", w="36.5u", l="36.5u")
     cdec = device("cmim", "lna_core_cdec", w="36.5u", l="36.5u")

@@ -6,6 +6,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from .isolbox import Isolbox, IsolboxError, capacitor_lines
+
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
@@ -214,6 +216,41 @@ def merge_parallel(text):
     return "\n".join(out) + "\n"
 
 
+def add_isolboxes(text, block, boxes, **options):
+    """The netlist text with each isolbox's two junction capacitors ahead of .ends.
+
+    Magic writes no device for an isolbox, and signoff refuses the kit's own isolbox in
+    the schematic and in our extracted netlist alike, so its junctions go in as plain
+    capacitors at the kit's model value, sized from the declaration and biased as the
+    block runs. Each net must already be in the netlist, or the declaration is wrong.
+    """
+    if not isinstance(boxes, (tuple, list)) or not boxes or not all(isinstance(box, Isolbox) for box in boxes):
+        raise MergeError(f"layout/{block}.py: ISOLBOXES must be a non-empty tuple of Isolbox")
+    names = [box.name for box in boxes]
+    if len(set(names)) != len(names):
+        raise MergeError(f"layout/{block}.py: two isolboxes share a name")
+    lines = logical_lines(text)
+    nets = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0].lower() in "xcrmdl":
+            nets.update(words[1:])
+        elif words and words[0].lower() == ".subckt":
+            nets.update(words[2:])
+    for box in boxes:
+        missing = [net for net in (box.pwell, box.nwell, box.substrate) if net not in nets]
+        if missing:
+            raise MergeError(f"isolbox {box.name}: no net {', '.join(missing)} in {block}'s netlist")
+    try:
+        added = capacitor_lines(block, boxes, **options)
+    except IsolboxError as error:
+        raise MergeError(f"isolbox: {error}") from None
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise MergeError(f"{len(ends)} .ends lines where one was expected")
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
 def cell_name(text):
     match = re.search(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
     if not match:
@@ -240,6 +277,9 @@ def main(arguments):
         merged = merge_parallel(text).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, fingers merged")
     else:
         raise MergeError(f"layout/{name}.py declares neither RF_DEVICES nor MERGE_PARALLEL")
+    boxes = getattr(module, "ISOLBOXES", None)
+    if boxes is not None:
+        merged = add_isolboxes(merged, name, boxes)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
     count = sum(1 for line in merged.splitlines() if finger(line, 0))
