@@ -46,8 +46,8 @@ layout: deps
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
 	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
 	signoff extract layout/extract.toml lna_core cap_bank
-	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice
-	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice
+	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice build/gds/lna_core.gds
+	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice build/gds/cap_bank.gds
 
 # the layout pictures in doc/
 layout-png: layout

@@ -1,4 +1,6 @@
 Trivane M1 gate input resistance at 2.44 GHz, core alone
+.include header.spice
+.include cells.spice
 .include circuits/lna_bias.spice
 
 * supply and bias
@@ -39,20 +41,18 @@ let vg1_v = v(xcore.g1)
 let vmid_v = v(xcore.mid)
 print m1_ma vg1_v vmid_v
 
-* The extracted netlist reads lower here than the model's own figure below. Its cells
-* run with pre_layout=0, which leaves the overlap capacitance to the extraction, and
-* Magic puts that wiring on g1, ahead of the gate resistance.
+* Input resistance seen at g1, through the g1 wiring. The extracted netlist reads lower
+* than the model's own gate resistance below: its cells run with pre_layout=0, which leaves
+* the overlap capacitance to the extraction, and Magic puts that wiring on g1, ahead of rg.
 ac lin 1 2.44g 2.44g
 let omega = 2*pi*2.44e9
 let y_gate = (1 - i(vcex))/v(xcore.g1)
-let gate_resistance_ohm = real(1/y_gate)
-let gate_conductance_us = 1e6*real(y_gate)
-let gate_capacitance_ff = 1e15*imag(y_gate)/omega
-print gate_resistance_ohm gate_conductance_us gate_capacitance_ff
-
-* the RF model's own gate resistance of the six cells in parallel
-* layout/merge.py gives the extracted cells the schematic's names, so this reads both.
-let model_rg_ohm = 1/(1/@n.xcore.xm1a.nsg13_lv_nmos[rg] + 1/@n.xcore.xm1b.nsg13_lv_nmos[rg] + 1/@n.xcore.xm1c.nsg13_lv_nmos[rg] + 1/@n.xcore.xm1d.nsg13_lv_nmos[rg] + 1/@n.xcore.xm1e.nsg13_lv_nmos[rg] + 1/@n.xcore.xm1f.nsg13_lv_nmos[rg])
-print model_rg_ohm
+let g1_input_resistance_ohm = real(1/y_gate)
+let g1_input_conductance_us = 1e6*real(y_gate)
+let g1_input_capacitance_ff = 1e15*imag(y_gate)/omega
+print g1_input_resistance_ohm g1_input_conductance_us g1_input_capacitance_ff
 .endc
+
+* M1's devices as found in the netlist simulated, with the RF model's rg of each in parallel
+.include gate_resistance_probes.spice
 .end

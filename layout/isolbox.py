@@ -13,6 +13,11 @@ DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 # the isolbox's own geometry, as its subcircuit in the kit's diodes.lib computes it
 RING = 1.05
 
+# The kit's isolbox PCell marks its outline with Recog.diode over an nBuLay.
+RECOGNITION = (99, 31)
+BURIED_LAYER = (32, 0)
+SIZE_TOLERANCE = 0.01
+
 # ngspice's diode temperature model (diotemp.c)
 REFTEMP = 300.15
 KELVIN = 273.15
@@ -188,6 +193,44 @@ def capacitances(box, models, pwell_reverse_v, substrate_reverse_v, temp_c):
     substrate = depletion(area_model, box.outer_area, box.outer_perimeter, substrate_reverse_v, temp_c) + \
         depletion(corner_model, 0.0, SUBSTRATE_CORNER_PERIMETER, substrate_reverse_v, temp_c)
     return pwell, substrate
+
+
+def drawn_sizes(gds_path, cell_name):
+    """(length, width) in um of every isolbox drawn in a cell: each Recog.diode box that holds an nBuLay."""
+    import gdstk
+
+    path = Path(gds_path)
+    if not path.is_file():
+        raise IsolboxError(f"{path}: no layout")
+    library = gdstk.read_gds(str(path))
+    cells = [cell for cell in library.cells if cell.name == cell_name]
+    if len(cells) != 1:
+        raise IsolboxError(f"{path}: no cell {cell_name}")
+    top = cells[0].copy(f"{cell_name}_flat").flatten()
+    boxes = {layer: [polygon.bounding_box() for polygon in top.polygons if (polygon.layer, polygon.datatype) == layer]
+             for layer in (RECOGNITION, BURIED_LAYER)}
+    sizes = []
+    for (x1, y1), (x2, y2) in boxes[RECOGNITION]:
+        inside = [box for box in boxes[BURIED_LAYER]
+                  if box[0][0] >= x1 and box[0][1] >= y1 and box[1][0] <= x2 and box[1][1] <= y2]
+        if inside:
+            sizes.append((round(x2 - x1, 4), round(y2 - y1, 4)))
+    return sizes
+
+
+def check_drawn(boxes, sizes, where):
+    """Each drawn isolbox matches one declaration in size, either way round, and none is left over."""
+    left = list(boxes)
+    for length, width in sizes:
+        match = [box for box in left
+                 if abs(box.length - length) <= SIZE_TOLERANCE and abs(box.width - width) <= SIZE_TOLERANCE
+                 or abs(box.length - width) <= SIZE_TOLERANCE and abs(box.width - length) <= SIZE_TOLERANCE]
+        if not match:
+            declared = ", ".join(f"{box.name} {box.length:g} x {box.width:g}" for box in left) or "none"
+            raise IsolboxError(f"{where} draws an isolbox of {length:g} x {width:g} um, and the declarations left are {declared}")
+        left.remove(match[0])
+    if left:
+        raise IsolboxError(f"{where} declares {', '.join(box.name for box in left)}, which it does not draw")
 
 
 def read_bias(block, path=BIAS_TABLE):

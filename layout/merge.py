@@ -6,7 +6,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .isolbox import Isolbox, IsolboxError, capacitor_lines
+from .isolbox import Isolbox, IsolboxError, capacitor_lines, check_drawn, drawn_sizes
 
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -224,8 +224,10 @@ def add_isolboxes(text, block, boxes, **options):
     capacitors at the kit's model value, sized from the declaration and biased as the
     block runs. Each net must already be in the netlist, or the declaration is wrong.
     """
-    if not isinstance(boxes, (tuple, list)) or not boxes or not all(isinstance(box, Isolbox) for box in boxes):
-        raise MergeError(f"layout/{block}.py: ISOLBOXES must be a non-empty tuple of Isolbox")
+    if not isinstance(boxes, tuple) or not all(isinstance(box, Isolbox) for box in boxes):
+        raise MergeError(f"layout/{block}.py: ISOLBOXES must be a tuple of Isolbox")
+    if not boxes:
+        return text
     names = [box.name for box in boxes]
     if len(set(names)) != len(names):
         raise MergeError(f"layout/{block}.py: two isolboxes share a name")
@@ -259,9 +261,9 @@ def cell_name(text):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise MergeError("usage: python3 -m layout.merge MAGIC_NETLIST OUTPUT")
-    source, target = map(Path, arguments)
+    if len(arguments) != 3:
+        raise MergeError("usage: python3 -m layout.merge MAGIC_NETLIST OUTPUT GDS")
+    source, target, layout = map(Path, arguments)
     if not source.is_file():
         raise MergeError(f"{source}: no such netlist")
     text = source.read_text()
@@ -277,9 +279,13 @@ def main(arguments):
         merged = merge_parallel(text).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, fingers merged")
     else:
         raise MergeError(f"layout/{name}.py declares neither RF_DEVICES nor MERGE_PARALLEL")
-    boxes = getattr(module, "ISOLBOXES", None)
-    if boxes is not None:
-        merged = add_isolboxes(merged, name, boxes)
+    # Every isolbox in the layout must be declared, at its drawn size.
+    boxes = getattr(module, "ISOLBOXES", ())
+    try:
+        check_drawn(boxes, drawn_sizes(layout, name), f"{layout}")
+    except IsolboxError as error:
+        raise MergeError(str(error)) from None
+    merged = add_isolboxes(merged, name, boxes)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
     count = sum(1 for line in merged.splitlines() if finger(line, 0))

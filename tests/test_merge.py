@@ -1,9 +1,11 @@
 import re
 
+import gdstk
 import pytest
 
-from layout.lna_core import RF_DEVICES, RfDevice
-from layout.merge import MergeError, main, merge, merge_parallel
+from layout.isolbox import Isolbox
+from layout.lna_core import ISOLBOXES, RF_DEVICES, RfDevice
+from layout.merge import MergeError, add_isolboxes, main, merge, merge_parallel
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 FINGERS = (CASES / "merge_fingers.spice").read_text()
@@ -92,7 +94,8 @@ def test_garbled_netlists_fail():
         merge(FINGERS.replace(".ends lna_core", ""), DEVICES)
 
 
-def test_command_merges_the_drawn_core(tmp_path):
+def drawn_core(tmp_path, boxes=ISOLBOXES):
+    """Magic's netlist and a layout of the drawn core as the merge reads them, with the given isolboxes drawn."""
     lines = [".subckt lna_core gate src out vbias vdd vss"]
     for device in RF_DEVICES:
         for index in range(device.cells * device.fingers):
@@ -100,19 +103,81 @@ def test_command_merges_the_drawn_core(tmp_path):
             lines.append(f"X{device.name}{index} {drain} {device.gate} {source} {device.body} sg13_lv_nmos "
                          "ad=0.65p pd=3.72u as=0.65p ps=3.72u w=3.33u l=0.13u pre_layout=0")
     lines += ["Cw0 g1 mid 9e-15", ".ends lna_core"]
-    source, target = tmp_path / "magic.spice", tmp_path / "rf" / "lna_core.spice"
+    source = tmp_path / "magic.spice"
     source.write_text("\n".join(lines) + "\n")
-    assert main([str(source), str(target)]) == 0
+    library = gdstk.Library()
+    top = library.new_cell("lna_core")
+    for index, box in enumerate(boxes):
+        top.add(gdstk.rectangle((0, 50 * index), (box.length, 50 * index + box.width), layer=99, datatype=31))
+        top.add(gdstk.rectangle((1, 50 * index + 1), (box.length - 1, 50 * index + box.width - 1), layer=32, datatype=0))
+    library.write_gds(str(tmp_path / "lna_core.gds"))
+    return source, tmp_path / "rf" / "lna_core.spice", tmp_path / "lna_core.gds"
+
+
+def test_command_merges_the_drawn_core(tmp_path):
+    source, target, layout = drawn_core(tmp_path)
+    assert main([str(source), str(target), str(layout)]) == 0
     devices = mos_lines(target.read_text())
     assert len(devices) == sum(device.cells for device in RF_DEVICES) == 12
     assert all(parameters(line)["ng"] == "5" for line in devices.values())
 
 
+def test_merged_core_holds_the_isolbox_junctions(tmp_path):
+    # The kit's isolbox at slow_hot's operating point (layout/isolbox_bias.toml) gives
+    # 217.6 fF and 49.1 fF, which ngspice reads on the kit's own subcircuit.
+    source, target, layout = drawn_core(tmp_path)
+    main([str(source), str(target), str(layout)])
+    lines = target.read_text().splitlines()
+    capacitors = {line.split()[0]: line.split()[1:] for line in lines if line.lower().startswith("cisolbox")}
+    assert capacitors == {"Cisolbox_m2_pwell": ["mid", "vdd", "218f"], "Cisolbox_m2_substrate": ["vdd", "vss", "50f"]}
+    assert lines.index("Cisolbox_m2_substrate vdd vss 50f") < lines.index(".ends lna_core")
+
+
+def test_undeclared_or_misdeclared_isolbox_fails_the_merge(tmp_path, monkeypatch):
+    source, target, layout = drawn_core(tmp_path)
+    import layout.lna_core as drawing
+
+    monkeypatch.delattr(drawing, "ISOLBOXES")
+    with pytest.raises(MergeError, match="declarations left are none"):
+        main([str(source), str(target), str(layout)])
+
+    box = ISOLBOXES[0]
+    smaller = Isolbox(box.name, length=box.length - 2, width=box.width, pwell="mid", nwell="vdd", substrate="vss")
+    monkeypatch.setattr(drawing, "ISOLBOXES", (smaller,), raising=False)
+    with pytest.raises(MergeError, match="draws an isolbox of 35.86 x 9.1 um"):
+        main([str(source), str(target), str(layout)])
+
+    swapped = Isolbox(box.name, length=box.length, width=box.width, pwell="vdd", nwell="mid", substrate="vss")
+    monkeypatch.setattr(drawing, "ISOLBOXES", (swapped,), raising=False)
+    with pytest.raises(MergeError, match="forward biased"):
+        main([str(source), str(target), str(layout)])
+
+    elsewhere = Isolbox(box.name, length=box.length, width=box.width, pwell="midr", nwell="vdd", substrate="vss")
+    monkeypatch.setattr(drawing, "ISOLBOXES", (elsewhere,), raising=False)
+    with pytest.raises(MergeError, match="no net midr"):
+        main([str(source), str(target), str(layout)])
+    assert not target.exists()
+
+
+def test_declared_isolbox_that_is_not_drawn_fails(tmp_path):
+    source, target, layout = drawn_core(tmp_path, boxes=())
+    with pytest.raises(MergeError, match="declares m2, which it does not draw"):
+        main([str(source), str(target), str(layout)])
+
+
+def test_isolbox_declaration_must_be_a_tuple_of_isolboxes():
+    with pytest.raises(MergeError, match="tuple of Isolbox"):
+        add_isolboxes(FINGERS, "lna_core", [ISOLBOXES[0]])
+    with pytest.raises(MergeError, match="tuple of Isolbox"):
+        add_isolboxes(FINGERS, "lna_core", ("m2",))
+    assert add_isolboxes(FINGERS, "lna_core", ()) == FINGERS
+
+
 def test_command_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(MergeError, match="no such netlist"):
-        main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")])
+        main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice"), str(tmp_path / "lna_core.gds")])
     with pytest.raises(MergeError, match="usage"):
-        main([])
+        main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")])
 
 
 PARALLEL = (CASES / "merge_parallel.spice").read_text()

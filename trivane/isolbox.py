@@ -52,8 +52,8 @@ def carried(netlist_text, block, box):
         match = re.fullmatch(rf"cisolbox_{re.escape(box.name.lower())}_(pwell|substrate)", words[0])
         if not match:
             continue
-        if len(words) < 4:
-            raise SimulationError(f"{words[0]}: a capacitor needs two nets and a value")
+        if len([word for word in words if "=" not in word]) != 4:
+            raise SimulationError(f"{words[0]}: cannot read the capacitance line '{line}'")
         junction = match.group(1)
         if set(words[1:3]) != {net.lower() for net in nets[junction]}:
             raise SimulationError(f"{words[0]} sits on {words[1]} and {words[2]}, "
@@ -72,7 +72,8 @@ def node(net, ports, nodes, path):
 
 def probe_deck(boxes, ports, nodes, path):
     """The kit's isolbox of each declaration, its terminals on copies of the core's levels, and the .ac."""
-    lines = []
+    # The block's ports are held at AC ground for the pole, which leaves the bias alone.
+    lines = [f"cport_{index} {wired} 0 1" for index, wired in enumerate(dict.fromkeys(nodes)) if wired not in ("0", "gnd")]
     control = [".control", "set num_threads=1", "op"]
     for box in boxes:
         name = box.name.lower()
@@ -84,7 +85,8 @@ def probe_deck(boxes, ports, nodes, path):
                   f"v{name}_n {name}_n_level {name}_n dc 0 ac 1",
                   f"e{name}_s {name}_s_level 0 {levels[2]} 0 1",
                   f"v{name}_s {name}_s_level {name}_s 0",
-                  f"x{name}_isolbox {name}_p {name}_n {name}_s isolbox l={box.length:g}u w={box.width:g}u"]
+                  f"x{name}_isolbox {name}_p {name}_n {name}_s isolbox l={box.length:g}u w={box.width:g}u",
+                  f"i{name}_drive 0 {levels[0]} dc 0 ac 0"]
         control += [f"let {name}_pwell_v = v({name}_p)",
                     f"let {name}_nwell_v = v({name}_n)",
                     f"let {name}_substrate_v = v({name}_s)",
@@ -96,6 +98,18 @@ def probe_deck(boxes, ports, nodes, path):
         control += [f"let {name}_kit_pwell_ff = 1e15*abs(imag(i(v{name}_p)))/omega",
                     f"let {name}_kit_substrate_ff = 1e15*abs(imag(i(v{name}_s)))/omega",
                     f"print {name}_kit_pwell_ff {name}_kit_substrate_ff"]
+    # the p-well net's own pole, conductance over capacitance with the ports grounded, in a second .ac
+    for box in boxes:
+        name = box.name.lower()
+        level = node(box.pwell, ports, nodes, path)
+        control += [f"alter v{name}_n acmag = 0", f"alter i{name}_drive acmag = 1",
+                    f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let omega = 2*pi*{FREQUENCY:g}",
+                    f"let {name}_admittance = 1/v({level})",
+                    f"let {name}_pwell_pole_ghz = real({name}_admittance)/(imag({name}_admittance)/omega)/(2*pi*1e9)",
+                    f"let {name}_pwell_net_ff = 1e15*imag({name}_admittance)/omega",
+                    f"print {name}_pwell_pole_ghz {name}_pwell_net_ff",
+                    f"alter i{name}_drive acmag = 0"]
     control += ["echo ac_complete = 1", ".endc"]
     return "\n".join(lines + control) + "\n"
 
@@ -129,6 +143,8 @@ def report(boxes, figures, netlist_text, block):
             f"{name}_kit_substrate_ff": kit_substrate,
             f"{name}_netlist_substrate_ff": substrate * 1e15,
             f"{name}_substrate_margin_ff": substrate * 1e15 - kit_substrate,
+            f"{name}_pwell_pole_ghz": need(figures, f"{name}_pwell_pole_ghz"),
+            f"{name}_pwell_net_ff": need(figures, f"{name}_pwell_net_ff"),
         })
     return values
 
