@@ -6,8 +6,8 @@
 * gm/ID 9.3, ID/W 30 uA/um, fT 28 GHz from build/gmid tt nmos L0.13, so 100 um
 * carries 3 mA. Fingers of 3.333 um let the bias replica be one identical finger.
 * The RF model adds about 40 ohm of gate resistance for each instance whatever
-* its fingers, so six cells in parallel keep it near 8 ohm and its NF cost
-* near 0.2 dB (0.9 dB as one cell).
+* its fingers, so six cells in parallel hold it to 7.9 ohm and its NF cost to
+* 0.10 dB (0.65 dB as one cell).
 xm1a mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm1b mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm1c mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
@@ -16,10 +16,15 @@ xm1e mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=2
 xm1f mid g1 src vss sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 
 * cascode, six RF cells of five fingers in an isolated p-well
-* Same size and current density as M1, which puts the mid node pole near
-* gm/C = 30 GHz and lets the replica copy both devices. Each cell sits above
-* its M1 cell. The body is on mid, so a -20 dBm tone that lifts out to 1.87 V
-* leaves VDB at 1.06 V (fast_cold, extracted), inside the kit's 1.6 V.
+* Same size and current density as M1, so the replica copies both devices. Each
+* cell sits above its M1 cell. The body is on mid, so a -20 dBm tone that lifts
+* out to 1.87 V leaves VDB at 1.06 V (fast_cold, extracted), inside the kit's 1.6 V.
+* The mid node pole is 20.0 GHz with the drawn devices alone and 10.6 GHz with
+* the p-well's junction (tt, extracted).
+* The isolbox junctions are not in this schematic, because signoff refuses the
+* kit's isolbox device here. The merge adds them to the extracted netlist that is
+* simulated, mid to vdd (218 fF) and vdd to vss (50 fF) from layout/lna_core.py's
+* ISOLBOXES, and the isolbox bench holds them to the kit's model at every corner.
 xm2a out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm2b out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 xm2c out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
@@ -28,7 +33,7 @@ xm2e out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=
 xm2f out vdd mid mid sg13_lv_nmos w=16.665u l=0.13u ng=5 as=3.666p ad=3.666p ps=22.2u pd=22.2u rfmode=1
 
 * gate-source extension
-* 360 fF with about 170 fF from M1 resonates with Lg 9.5 nH and Ls 0.6 nH at
+* 360 fF with M1's 133 fF (160 fF extracted) resonates with Lg 9.5 nH and Ls 0.6 nH at
 * 2.44 GHz, and leaves wT Ls near 35 ohm so the coil loss makes up 50 ohm.
 * Its bottom plate is on g1, so Cex, Cin and the gate feed share one Metal5 plane.
 xcex src g1 cap_cmim w=15.5u l=15.5u
