@@ -1,8 +1,11 @@
 """The kit's isolbox junctions as plain capacitors, for the extracted netlist of a drawn block."""
 
+import importlib
 import math
 import os
 import re
+import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -282,8 +285,6 @@ def capacitor_lines(block, boxes, bias_path=BIAS_TABLE, models=None):
 
 def measured_bias(config, block, boxes, corners, schematic=False):
     """Each corner's temperature and isolbox net levels, as the block's isolbox bench prints them."""
-    import subprocess
-
     limits = tomllib.loads(Path(config).read_text())
     include = limits.get("include")
     if include:
@@ -308,10 +309,12 @@ def measured_bias(config, block, boxes, corners, schematic=False):
 
 
 def main(arguments):
-    """python3 -m layout.isolbox BLOCK [--schematic]: rewrites the block's rows of the bias table."""
-    import importlib
-    import sys
+    """python3 -m layout.isolbox BLOCK [--schematic]: rewrites the block's rows of the bias table.
 
+    The extracted netlist needs the table to be merged, so a block's first rows come from
+    its schematic, whose levels differ from the extracted ones by far less than the merge's
+    rounding to the next femtofarad. Rerun on the extracted block once it merges.
+    """
     if not arguments or arguments[0].startswith("-"):
         raise IsolboxError("usage: python3 -m layout.isolbox BLOCK [--schematic]")
     block = arguments[0]
@@ -330,13 +333,10 @@ def main(arguments):
                                                   for key, value in point.items()]
     BIAS_TABLE.write_text("\n".join(lines) + "\n")
     print(f"{BIAS_TABLE}: {block} at {', '.join(corners)}")
-    sys.stdout.flush()
     return 0
 
 
 if __name__ == "__main__":
-    import sys
-
     try:
         sys.exit(main(sys.argv[1:]))
     except IsolboxError as error:
