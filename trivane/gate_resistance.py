@@ -68,6 +68,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["cpu_s"] = children.ru_utime + children.ru_stime
     report["wall_s"] = time.time() - started
+    print(f"g1 input resistance through the g1 wiring: {report['g1_input_resistance_ohm']:.3f} ohm; "
+          f"RF model gate resistance of {len(devices)} M1 devices in parallel: {report['model_rg_ohm']:.3f} ohm")
     print_figures(report)
     return 0
 
