@@ -13,7 +13,6 @@ from .ngspice import (SimulationError, environment, finish, need, need_files, pr
 from .probes import instance, subcircuits
 
 FREQUENCY = 2.44e9
-DECK = Path("benches/isolbox.sp")
 CAPACITOR_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?$", re.IGNORECASE)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -151,7 +150,9 @@ def report(boxes, figures, netlist_text, block):
 
 def main():
     env = environment("SIGNOFF_DIR")
-    block = sys.argv[1] if len(sys.argv) > 1 else "lna_core"
+    if len(sys.argv) != 3:
+        raise SimulationError("usage: python3 -m trivane.isolbox BLOCK DECK, the deck biasing BLOCK as it runs")
+    block, deck = sys.argv[1], Path(sys.argv[2])
     root = Path.cwd()
     run_folder = Path(env["SIGNOFF_DIR"])
     prepare_run_folder(run_folder, root)
@@ -163,9 +164,9 @@ def main():
     library = subcircuits(netlist_text)
     if block not in library:
         raise SimulationError(f"the netlist simulated has no subcircuit {block}")
-    path, nodes, _ = core_instance((root / DECK).read_text(), block)
+    path, nodes, _ = core_instance((root / deck).read_text(), block)
     (run_folder / "isolbox_probes.spice").write_text(probe_deck(boxes, library[block][0], nodes, path))
-    figures = finish(start(root / DECK, run_folder, "isolbox.log"))
+    figures = finish(start(root / deck, run_folder, "isolbox.log"))
     need(figures, "ac_complete", "isolbox.log")
 
     values = report(boxes, figures, netlist_text, block)
