@@ -47,7 +47,16 @@ def _kit_library():
             raise RuntimeError(f"{python}: the kit's KLayout PCells are missing")
         sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
         import klayout.db as db
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit writes and deletes preprocessed modules under fixed names in the temporary
+        # folder, so two builds at once remove each other's files. Each import gets its own.
+        shared = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = shared
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:
             raise RuntimeError("the kit's SG13_dev PCell library did not register")
