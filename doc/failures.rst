@@ -354,3 +354,16 @@ seconds with four corners running side by side on eight cores (``signoff sim
 signoff/trivane.toml calibrate -j 4``). The rest is the comparator's 81 devices, the bias's 25,
 the bank's 43 and the core, which the design needs, so the bench stays at about 20 CPU minutes
 a corner, twice its aim.
+
+M2's isolated p-well missing from the simulated netlist
+-------------------------------------------------------
+The isolbox under M2 puts its p-well (mid) against the isolation NWell (vdd), but Magic writes
+no device for it and signoff refuses the kit's isolbox in the schematic and in our extracted
+netlist. The mid node therefore held 244 fF in place of 462 fF, and its pole sat at 20.0 GHz
+in place of 10.6 GHz (tt, isolbox bench, extracted). layout/merge.py now adds the two
+junctions as capacitors at the kit's model value for the drawn size, at the corner's operating
+point that gives the largest (218 fF from mid to vdd and 50 fF from vdd to vss, both at
+slow_hot), and the isolbox bench holds them to the kit's isolbox at every corner. In
+calibrate on the extracted core and bank, NF rose by 0.05 dB (fast_cold) to 0.10 dB (slow_hot,
+2.778 to 2.879 dB) and gain fell by 0.07 to 0.19 dB. The largest stability delta went from
+0.9716 to 0.9738, and every row still holds.
