@@ -368,3 +368,16 @@ as before: calibrate at tt (extracted core and bank) holds code 7 with every mea
 transient unchanged, clk_n stays above 0.988 vdd and the latch outputs under 0.0004 vdd from
 30 ns after done, and no decision pulse is short. rst_n still clears cmp_en at once, because
 every register must reset with the clock stopped.
+
+M2's isolated p-well missing from the simulated netlist
+-------------------------------------------------------
+The isolbox under M2 puts its p-well (mid) against the isolation NWell (vdd), but Magic writes
+no device for it and signoff refuses the kit's isolbox in the schematic and in our extracted
+netlist. The mid node therefore held 244 fF in place of 462 fF, and its pole sat at 20.0 GHz
+in place of 10.6 GHz (tt, isolbox bench, extracted). layout/merge.py now adds the two
+junctions as capacitors at the kit's model value for the drawn size, at the corner's operating
+point that gives the largest (218 fF from mid to vdd and 50 fF from vdd to vss, both at
+slow_hot), and the isolbox bench holds them to the kit's isolbox at every corner. In
+calibrate on the extracted core and bank, NF rose by 0.05 dB (fast_cold) to 0.10 dB (slow_hot,
+2.778 to 2.879 dB) and gain fell by 0.07 to 0.19 dB. The largest stability delta went from
+0.9716 to 0.9738, and every row still holds.
