@@ -13,14 +13,27 @@ xpullup drain pullup vss rhigh w=0.5u l=8.2u ; 25 kohm at tt: the drain settles 
 * gate follows bit at full swing. pullup is bit inverted, with the mid level as its high
 * level: a transmission gate passes it, because neither half alone conducts well near
 * half supply at slow_hot.
+* Break before make: bit opens the low path before gate falls, and rest only rises once
+* gate is low, so the level devices turn on after the low path is off. Going the other way,
+* rest falls a stage ahead of gate. plevel and xnlow share gate, and plevel at the level is
+* still under 10 nA where xnlow starts to conduct.
 .subckt cap_bank_driver bit level pullup gate vdd vss
 xpinvert inverted bit vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xninvert inverted bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpgate gate inverted vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate edges under 1 ns into eight switches
 xngate gate inverted vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
-xplevel pullup gate level vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 2 kohm on at the drooped level, with its body at vdd
-xnlevel pullup inverted level vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; strong while the drains are still low
-xnlow pullup gate vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds eight pull-ups at vss
+
+* rest = bit nor gate
+xprestbit reststack bit vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprestgate rest gate reststack vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnrestbit rest bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnrestgate rest gate vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* level transmission gate and low path
+xplevel pullup gate level vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 2 kohm on near the level, with its body at vdd
+xnlevel pullup rest level vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; strong while the drains are still low
+xnlow pullup gate lowstack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds eight pull-ups at vss
+xnlowbit lowstack bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cap_bank_driver
 
 .subckt cap_bank out b0 b1 b2 b3 vdd vss
@@ -29,16 +42,16 @@ xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 * Mid level, 5/9 of vdd
 * Nine equal segments hold the ratio through the corners, for about 2 uA at tt.
 * The hold MIM keeps the droop under 0.1 V when seven drains charge at once.
-xupper1 vdd upper1 vss rhigh w=0.5u l=22.6u
-xupper2 upper1 upper2 vss rhigh w=0.5u l=22.6u
-xupper3 upper2 upper3 vss rhigh w=0.5u l=22.6u
-xupper4 upper3 level vss rhigh w=0.5u l=22.6u
-xlower1 level lower1 vss rhigh w=0.5u l=22.6u
-xlower2 lower1 lower2 vss rhigh w=0.5u l=22.6u
-xlower3 lower2 lower3 vss rhigh w=0.5u l=22.6u
-xlower4 lower3 lower4 vss rhigh w=0.5u l=22.6u
-xlower5 lower4 vss vss rhigh w=0.5u l=22.6u
-xhold vss level cap_cmim w=80u l=26u ; 3.1 pF
+xupper1 vdd upper1 vss rhigh w=0.5u l=5.65u
+xupper2 upper1 upper2 vss rhigh w=0.5u l=5.65u
+xupper3 upper2 upper3 vss rhigh w=0.5u l=5.65u
+xupper4 upper3 level vss rhigh w=0.5u l=5.65u
+xlower1 level lower1 vss rhigh w=0.5u l=5.65u
+xlower2 lower1 lower2 vss rhigh w=0.5u l=5.65u
+xlower3 lower2 lower3 vss rhigh w=0.5u l=5.65u
+xlower4 lower3 lower4 vss rhigh w=0.5u l=5.65u
+xlower5 lower4 vss vss rhigh w=0.5u l=5.65u
+xhold vss level cap_cmim w=104u l=26u ; 4.0 pF
 
 * Drivers
 xdrive0 b0 level pullup0 gate0 vdd vss cap_bank_driver
