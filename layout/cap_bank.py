@@ -46,11 +46,14 @@ PULLUP_LENGTH = 8.2
 # Out bus on TopMetal1 above the units
 OUT_BUS = (18.8, 22.8)
 
-# Driver row below the bit lines: two inverters for the switch gate, then the
-# mid-level inverter (nlow under plevel) and the pass nmos nlevel
+# Driver rows below the bit lines. The upper row holds two inverters for the switch gate,
+# plevel and the pass nmos nlevel. The lower row, mirrored about the vss rail, holds rest's
+# nor and the two-device low path, whose top finger sits next to the gate input.
 DRIVER_X = 11.4
-DRIVER_PITCH = 11.6
+DRIVER_PITCH = 12.0
 COLUMNS = {"invert": 0.0, "gate": 2.4, "low": 4.8, "pass": 8.4}
+LOWER = {"bit": 0.0, "stack": 1.3, "gate": 3.31}
+REST_RISER = 7.5
 DRIVER_VSS = (-16.2, -15.0)
 DRIVER_NMOS_Y = -14.2
 CONTACT_Y = -11.82
@@ -59,16 +62,22 @@ NWELL_BOTTOM = -11.6
 DRIVER_VDD = (-6.1, -4.9)
 STRAP = (-3.0, -1.8)
 LEVEL_LINE = (-2.8, -2.4)
+LOW_NMOS_Y = -18.0
+LOW_CONTACT_Y = -19.38
+LOW_PMOS_Y = -22.1
+NWELL_TOP = -19.6
+LOW_VDD = (-25.1, -23.9)
+VDD_LINK_X = 9.75
 
 # Mid level: nine rhigh segments side by side, and the hold MIM
 DIVIDER_X = 61.0
 DIVIDER_PITCH = 1.4
 DIVIDER_BOTTOM = -29.6
-DIVIDER_LENGTH = 22.6
+DIVIDER_LENGTH = 5.65
 DIVIDER_SEGMENTS = 9
 LEVEL_TAP = 4
 HOLD_MIM = (75.5, -31.0)
-HOLD_SIZE = (80.0, 26.0)
+HOLD_SIZE = (104.0, 26.0)
 VSS_ROUTE = (-33.5, -32.5)
 
 FIXED_MIM = (len(ORDER) * PITCH + 1.5, UNIT_MIM[1])
@@ -195,14 +204,17 @@ def driver(cell, parts, x, bit):
     # gate out to its bit line
     rect(cell, METAL1, gate + 0.515, CONTACT_Y - 0.08, gate + 0.805, CONTACT_Y + 0.32)
     square(cell, VIA1, gate + 0.66, CONTACT_Y + 0.12, VIA)
-    rect(cell, METAL2, gate + 0.51, CONTACT_Y - 0.03, gate + 0.81, line_y(f"gate{bit}") + 0.145)
+    rect(cell, METAL2, gate + 0.51, LOW_CONTACT_Y - 0.15, gate + 0.81, line_y(f"gate{bit}") + 0.145)
     square(cell, VIA2, gate + 0.66, line_y(f"gate{bit}"), VIA)
 
-    # mid-level inverter: nlow to vss, plevel's four fingers from the mid level
-    pmos_top = inverter_pair(cell, parts, low, parts["plevel"], 4.0)
-    for finger in (0.85, 1.36, 1.87):
+    # plevel: four fingers on gate, sources from the mid level
+    place(cell, parts["plevel"], low, DRIVER_PMOS_Y)
+    pmos_top = DRIVER_PMOS_Y + 4.0
+    for finger in (0.34, 0.85, 1.36, 1.87):
         rect(cell, GATPOLY, low + finger, CONTACT_Y - 0.15, low + finger + 0.13, DRIVER_PMOS_Y)
     rect(cell, GATPOLY, low - 0.41, CONTACT_Y - 0.15, low + 2.0, CONTACT_Y + 0.15)
+    square(cell, CONT, low - 0.25, CONTACT_Y, 0.16)
+    rect(cell, METAL1, low - 0.42, CONTACT_Y - 0.16, low - 0.1, CONTACT_Y + 0.16)
     for strip in (0.07, 1.09, 2.11):
         rect(cell, METAL1, low + strip, pmos_top, low + strip + 0.16, pmos_top + 0.41)
     rect(cell, METAL1, low + 0.07, pmos_top + 0.25, low + 2.27, pmos_top + 0.51)
@@ -218,7 +230,7 @@ def driver(cell, parts, x, bit):
     rect(cell, METAL2, low + 0.51, drain_y - 0.15, low + 0.81, line_y(f"pullup{bit}") + 0.145)
     square(cell, VIA2, low + 0.66, line_y(f"pullup{bit}"), VIA)
 
-    # nlevel: gate from inverted on Metal2, drains joined under it, sources to the mid level
+    # nlevel: gate from rest on Metal2, drains joined under it to plevel's drain, sources to the mid level
     place(cell, parts["nlevel"], passing, DRIVER_NMOS_Y)
     for finger in (0.34, 0.85, 1.36, 1.87):
         rect(cell, GATPOLY, passing + finger, DRIVER_NMOS_Y + 2.0, passing + finger + 0.13, CONTACT_Y + 0.15)
@@ -226,17 +238,15 @@ def driver(cell, parts, x, bit):
     square(cell, CONT, passing + 1.17, CONTACT_Y, 0.16)
     rect(cell, METAL1, passing + 1.01, CONTACT_Y - 0.16, passing + 1.33, CONTACT_Y + 0.16)
     square(cell, VIA1, passing + 1.17, CONTACT_Y, VIA)
-    inverted_y = DRIVER_NMOS_Y + 1.6
-    rect(cell, METAL1, invert + 0.515, inverted_y - 0.2, invert + 0.805, inverted_y + 0.2)
-    square(cell, VIA1, invert + 0.66, inverted_y, VIA)
-    rect(cell, METAL2, invert + 0.51, inverted_y - 0.15, passing + 1.32, inverted_y + 0.15)
-    rect(cell, METAL2, passing + 1.02, inverted_y - 0.15, passing + 1.32, CONTACT_Y + 0.15)
+    rest_y = DRIVER_NMOS_Y + 1.6
+    rect(cell, METAL2, x + REST_RISER - 0.15, rest_y - 0.15, passing + 1.32, rest_y + 0.15)
+    rect(cell, METAL2, passing + 1.02, rest_y - 0.15, passing + 1.32, CONTACT_Y + 0.15)
     join_y = DRIVER_NMOS_Y - 0.45
     for strip in (0.58, 1.6):
         rect(cell, METAL1, passing + strip, join_y - 0.1, passing + strip + 0.16, DRIVER_NMOS_Y)
     rect(cell, METAL1, passing + 0.58, join_y - 0.1, passing + 1.76, join_y + 0.1)
-    rect(cell, METAL1, low + 0.58, join_y - 0.1, passing + 0.74, join_y + 0.1)
-    rect(cell, METAL1, low + 0.58, join_y - 0.1, low + 0.74, DRIVER_NMOS_Y)
+    rect(cell, METAL1, low + 0.005, join_y - 0.1, passing + 0.74, join_y + 0.1)
+    rect(cell, METAL1, low + 0.58, join_y - 0.1, low + 0.74, DRIVER_PMOS_Y)
     source_y = DRIVER_NMOS_Y + 1.0
     for strip in (0.15, 1.17, 2.19):
         rect(cell, METAL1, passing + strip - 0.145, source_y - 0.2, passing + strip + 0.145, source_y + 0.2)
@@ -244,6 +254,57 @@ def driver(cell, parts, x, bit):
     rect(cell, METAL2, passing, source_y - 0.15, passing + 2.6, source_y + 0.15)
     rect(cell, METAL2, passing + 2.3, source_y - 0.15, passing + 2.6, LEVEL_LINE[1] - 0.05)
     square(cell, VIA2, passing + 2.45, sum(LEVEL_LINE) / 2, VIA)
+
+    # lower row: the nor's two columns with the stack between them
+    nor_bit, series, nor_gate = (x + LOWER[name] for name in ("bit", "stack", "gate"))
+    for left in (nor_bit, nor_gate):
+        place(cell, parts["ndriver"], left, LOW_NMOS_Y)
+        place(cell, parts["pdriver"], left, LOW_PMOS_Y)
+        rect(cell, GATPOLY, left + 0.34, LOW_PMOS_Y + 2.1, left + 0.47, LOW_NMOS_Y - 0.1)
+        square(cell, CONT, left - 0.25, LOW_CONTACT_Y, 0.16)
+        rect(cell, METAL1, left - 0.42, LOW_CONTACT_Y - 0.16, left - 0.1, LOW_CONTACT_Y + 0.16)
+        rect(cell, METAL1, left + 0.07, LOW_NMOS_Y + 1.0, left + 0.23, DRIVER_VSS[0] + 0.1)
+    place(cell, parts["stack"], series, LOW_NMOS_Y)
+    rect(cell, METAL1, series + 0.07, LOW_NMOS_Y + 1.0, series + 0.23, DRIVER_VSS[0] + 0.1)
+    for finger in (0.34, 0.85):
+        rect(cell, GATPOLY, series + finger, LOW_CONTACT_Y, series + finger + 0.13, LOW_NMOS_Y - 0.1)
+    rect(cell, GATPOLY, nor_bit - 0.41, LOW_CONTACT_Y - 0.15, series + 0.47, LOW_CONTACT_Y + 0.15)
+    rect(cell, GATPOLY, series + 0.85, LOW_CONTACT_Y - 0.15, nor_gate + 0.47, LOW_CONTACT_Y + 0.15)
+
+    # b and gate down from the upper row
+    square(cell, VIA1, nor_bit - 0.25, CONTACT_Y, VIA)
+    square(cell, VIA1, nor_bit - 0.25, LOW_CONTACT_Y, VIA)
+    rect(cell, METAL2, nor_bit - 0.4, LOW_CONTACT_Y - 0.15, nor_bit - 0.1, CONTACT_Y + 0.15)
+    square(cell, VIA1, nor_gate - 0.25, LOW_CONTACT_Y, VIA)
+
+    # nor pmos in series from the lower vdd rail
+    rect(cell, METAL1, nor_bit + 0.07, LOW_VDD[1] - 0.1, nor_bit + 0.23, LOW_PMOS_Y)
+    series_y = LOW_PMOS_Y - 0.5
+    rect(cell, METAL1, nor_bit + 0.58, series_y, nor_bit + 0.74, LOW_PMOS_Y)
+    rect(cell, METAL1, nor_gate + 0.07, series_y, nor_gate + 0.23, LOW_PMOS_Y)
+    rect(cell, METAL1, nor_bit + 0.58, series_y, nor_gate + 0.23, series_y + 0.25)
+
+    # rest: both nmos drains and the pmos drain, up to nlevel's gate
+    rest_line = LOW_NMOS_Y - 0.5
+    riser = x + REST_RISER
+    rect(cell, METAL1, nor_gate + 0.58, LOW_PMOS_Y + 2.0, nor_gate + 0.74, LOW_NMOS_Y)
+    rect(cell, METAL1, nor_bit + 0.58, rest_line - 0.1, nor_bit + 0.74, LOW_NMOS_Y)
+    rect(cell, METAL1, nor_bit + 0.58, rest_line - 0.1, riser + 0.145, rest_line + 0.1)
+    rect(cell, METAL1, riser - 0.145, rest_line - 0.2, riser + 0.145, rest_line + 0.2)
+    square(cell, VIA1, riser, rest_line, VIA)
+    rect(cell, METAL2, riser - 0.15, rest_line - 0.15, riser + 0.15, rest_y + 0.15)
+
+    # stack's top drain up to pullup, over the gate riser on Metal3
+    drain_x, drain_y = series + 1.17, LOW_NMOS_Y + 0.5
+    rect(cell, METAL1, drain_x - 0.145, drain_y - 0.2, drain_x + 0.145, drain_y + 0.2)
+    square(cell, VIA1, drain_x, drain_y, VIA)
+    rect(cell, METAL2, drain_x - 0.15, drain_y - 0.15, drain_x + 0.15, join_y + 0.15)
+    square(cell, VIA2, drain_x, join_y, VIA)
+    rect(cell, METAL3, drain_x - 0.15, join_y - 0.15, low + 0.3, join_y + 0.15)
+    square(cell, VIA2, low + 0.15, join_y, VIA)
+    square(cell, VIA1, low + 0.15, join_y, VIA)
+    rect(cell, METAL2, low, join_y - 0.25, low + 0.3, join_y + 0.25)
+    rect(cell, METAL1, low + 0.005, join_y - 0.145, low + 0.295, join_y + 0.145)
 
 
 def divider(cell, parts):
@@ -317,6 +378,8 @@ def build(path):
         "pdriver": device("pmos", "cap_bank_pdriver", w="2u", l="0.13u", ng=1),
         "plevel": device("pmos", "cap_bank_plevel", w="16u", l="0.13u", ng=4),
         "nlevel": device("nmos", "cap_bank_nlevel", w="8u", l="0.13u", ng=4),
+        "stack": device("nmos", "cap_bank_stack", w="2u", l="0.13u", ng=2),
+        "low_well_tie": device("ntap1", "cap_bank_low_well_tie", w="40u", l="1u"),
         "via15": device("via_stack", "cap_bank_via15", b_layer="Metal1", t_layer="Metal5",
                         vn_columns=2, vn_rows=2),
         "via5t": device("via_stack", "cap_bank_via5t", b_layer="Metal5", t_layer="TopMetal1",
@@ -368,7 +431,16 @@ def build(path):
     rect(top, NWELL, DRIVER_X - 1.0, NWELL_BOTTOM, DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.2,
          DRIVER_VDD[1] + 0.5)
     place(top, parts["well_tie"], DRIVER_X - 0.4, DRIVER_VDD[0] + 0.1)
-    rect(top, METAL1, DRIVER_X - 0.6, DRIVER_VDD[0], DIVIDER_X + 0.48, DRIVER_VDD[1])
+    rect(top, METAL1, VDD_LINK_X - 0.35, DRIVER_VDD[0], DIVIDER_X + 0.48, DRIVER_VDD[1])
+
+    # lower row's rail and well, its vdd linked on Metal2 to the upper rail
+    lower_right = DRIVER_X + 3 * DRIVER_PITCH + LOWER["gate"] + 1.6
+    rect(top, NWELL, DRIVER_X - 1.0, LOW_VDD[0] - 0.5, lower_right, NWELL_TOP)
+    place(top, parts["low_well_tie"], DRIVER_X - 0.4, LOW_VDD[0] + 0.1)
+    rect(top, METAL1, VDD_LINK_X - 0.35, LOW_VDD[0], lower_right - 0.4, LOW_VDD[1])
+    for y in (sum(LOW_VDD) / 2, sum(DRIVER_VDD) / 2):
+        square(top, VIA1, VDD_LINK_X, y, VIA)
+    rect(top, METAL2, VDD_LINK_X - 0.15, sum(LOW_VDD) / 2 - 0.15, VDD_LINK_X + 0.15, sum(DRIVER_VDD) / 2 + 0.15)
     rect(top, METAL1, STRAP[0], DRIVER_VSS[0], STRAP[1], BUS[1])
 
     # mid level: divider, hold MIM and the line to every driver
