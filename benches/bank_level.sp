@@ -28,7 +28,6 @@ xrf rfin out iref en det_en cmp_en b0 b1 b2 b3 low low low better vdd 0 trivane_
 .control
 set num_threads=1
 tran 0.1n 1.9u 0 1n
-rusage cputime
 echo "tran_complete = 1"
 .endc
 .save v(xrf.xbank.level) v(b0) v(b3)

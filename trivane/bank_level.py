@@ -64,6 +64,16 @@ def largest_departure(rest, levels):
     return levels[worst] - rest, worst
 
 
+def read_levels(figures, where="log"):
+    """The level at rest and at each decision edge, from the figures the deck printed."""
+    rest = need(figures, "level_rest", where)
+    levels = [need(figures, f"level_decision{code}", where) for code in range(CODES)]
+    for value in [rest, *levels]:
+        if not 0.0 < value < 2.0:
+            raise SimulationError(f"{where}: a level of {value:g} V is no reading of the mid level")
+    return rest, levels
+
+
 def write_pins(run_folder, vdd, level_node):
     """Pin sources on the calibration timing, and a measure of the level at rest and at every decision."""
     schedule = code_schedule()
@@ -96,8 +106,7 @@ def main():
     write_pins(run_folder, vdd, level_node)
     figures = finish(start(root / "benches/bank_level.sp", run_folder, "bank_level.log"))
     need(figures, "tran_complete", "bank_level.log")
-    rest = need(figures, "level_rest", "bank_level.log")
-    levels = [need(figures, f"level_decision{code}", "bank_level.log") for code in range(CODES)]
+    rest, levels = read_levels(figures, "bank_level.log")
     departure, code = largest_departure(rest, levels)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
