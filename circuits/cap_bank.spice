@@ -40,8 +40,9 @@ xnlowbit lowstack bit vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 
 * Mid level, 5/9 of vdd
-* Nine equal segments hold the ratio through the corners, for about 2 uA at tt.
-* The hold MIM keeps the droop under 0.1 V when seven drains charge at once.
+* Nine equal segments hold the ratio through the corners, for about 7 uA at tt.
+* Every drain that turns off draws about 33 fC from the level. Waking from code 15 and
+* stepping on the calibration timing, the level is at most 78 mV under its rest at a decision.
 xupper1 vdd upper1 vss rhigh w=0.5u l=5.65u
 xupper2 upper1 upper2 vss rhigh w=0.5u l=5.65u
 xupper3 upper2 upper3 vss rhigh w=0.5u l=5.65u
