@@ -294,7 +294,7 @@ Off switch drains above 1.5 V at strong signals
 Each off drain was pulled up to vdd and swung with out through its unit MIM, so at fast_cold
 the largest off drain reached 1.449 V with the -30 dBm tone and 1.725 V at -20 dBm, against the
 kit's 1.5 V for lv devices. The drains now rest at 5/9 of vdd from a divider of nine rhigh
-segments held by a 3.1 pF MIM, which each bit driver passes when its bit is off. The strong
+segments held by a MIM (now 4.0 pF), which each bit driver passes when its bit is off. The strong
 bench (extracted core and bank, -20 dBm) now reads at most 1.35 V across any MOS at fast_cold
 and 1.29, 1.17 and 1.18 V at tt, slow_hot and slow_cold, and 1.73 V at fast_cold with the level
 returned to vdd (tests/faults/strong_pullup_level_vdd.patch).
@@ -308,9 +308,49 @@ their charge from the hold MIM, which weakened the pmos further. In a sweep of t
 at 100 ns a code with out swinging 0.17 V (schematic, slow_hot), a drain of bit 2 took 23 ns
 to come within 2 % of its level after turning off, and 49 ns when all fifteen units turned
 off at once. The level is now passed by a transmission gate (16 um pmos and 8 um nmos), whose
-nmos is strongest while the drain is still low, and the hold MIM is 3.1 pF. The same sweep
-settles every drain within 2 % in 7 to 11 ns, and in 24 ns after the final step to code 6,
-which turns eleven units off at once.
+nmos is strongest while the drain is still low, and the hold MIM was 3.1 pF. The same sweep
+settled every drain within 2 % of the level in 7 to 11 ns, and in 24 ns after the final step
+to code 6, which turns eleven units off at once. Those figures were taken against the level
+as it stood, which had itself sagged by up to 0.19 V (see the next section).
+
+Mid level drawn down through a sweep
+------------------------------------
+nlevel took its gate from inverted, one inverter ahead of gate, so at every turn-off the level
+devices came on while the low device was still on. We measure the level with the level bench:
+the extracted bank in the whole circuit with no tone, woken from a held code 15 and stepped
+on the calibration timing, read at the comparator's 16 deciding edges. The level fell up to
+0.19 V under its rest.
+
+.. list-table:: Largest departure of the level from its rest at a decision edge (level bench)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - nlevel on inverted, 3.1 pF, 2 uA divider
+     - 185 mV
+     - 173 mV
+     - 190 mV
+     - 190 mV
+   * - break before make, 4.0 pF, 7 uA divider
+     - 68 mV
+     - 67 mV
+     - 78 mV
+     - 68 mV
+
+On the schematic at tt, the bit 0 driver passed 15 fC through its low device while its level
+devices conducted, out of the 69 fC it drew from the level at turn-off. The drivers now break
+before make. rest, the nor of bit and gate, drives nlevel, so the level devices only come on
+once gate has fallen. The low path is two devices in series on gate and bit, so bit opens it
+before gate falls. At turn-on rest falls a stage ahead of gate, and plevel and the low device
+share gate as before. Break before make alone left the level 136 mV low at slow_cold
+(schematic), because each drain that turns off draws about 33 fC and fifteen do so at wake,
+with the level recovering through 137 kohm. The divider segments are now a quarter as long
+and the hold MIM is 4.0 pF, so the level recovers through 34 kohm. Each drain now settles
+within 2 % of the level in 7 to 10 ns (level bench, slow_hot), and the level is read against
+its rest by the row bank_level_departure, which holds it within 0.1 V.
 
 Via arrays hidden from the resistance extraction
 ------------------------------------------------
