@@ -43,15 +43,15 @@ xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 * Nine equal segments hold the ratio through the corners, for about 7 uA at tt.
 * Every drain that turns off draws about 33 fC from the level. Waking from code 15 and
 * stepping on the calibration timing, the level is at most 78 mV under its rest at a decision.
-xupper1 vdd upper1 vss rhigh w=0.5u l=5.65u
-xupper2 upper1 upper2 vss rhigh w=0.5u l=5.65u
-xupper3 upper2 upper3 vss rhigh w=0.5u l=5.65u
-xupper4 upper3 level vss rhigh w=0.5u l=5.65u
-xlower1 level lower1 vss rhigh w=0.5u l=5.65u
-xlower2 lower1 lower2 vss rhigh w=0.5u l=5.65u
-xlower3 lower2 lower3 vss rhigh w=0.5u l=5.65u
-xlower4 lower3 lower4 vss rhigh w=0.5u l=5.65u
-xlower5 lower4 vss vss rhigh w=0.5u l=5.65u
+xupper1 vdd upper1 vss rhigh w=2u l=22.6u
+xupper2 upper1 upper2 vss rhigh w=2u l=22.6u
+xupper3 upper2 upper3 vss rhigh w=2u l=22.6u
+xupper4 upper3 level vss rhigh w=2u l=22.6u
+xlower1 level lower1 vss rhigh w=2u l=22.6u
+xlower2 lower1 lower2 vss rhigh w=2u l=22.6u
+xlower3 lower2 lower3 vss rhigh w=2u l=22.6u
+xlower4 lower3 lower4 vss rhigh w=2u l=22.6u
+xlower5 lower4 vss vss rhigh w=2u l=22.6u
 xhold vss level cap_cmim w=104u l=26u ; 4.0 pF
 
 * Drivers

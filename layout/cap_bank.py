@@ -69,16 +69,17 @@ NWELL_TOP = -19.6
 LOW_VDD = (-25.1, -23.9)
 VDD_LINK_X = 9.75
 
-# Mid level: nine rhigh segments side by side, and the hold MIM
-DIVIDER_X = 61.0
-DIVIDER_PITCH = 1.4
-DIVIDER_BOTTOM = -29.6
-DIVIDER_LENGTH = 5.65
+# Mid level: nine rhigh segments side by side under the drivers, and the hold MIM
+DIVIDER_X = 11.0
+DIVIDER_PITCH = 2.9
+DIVIDER_BOTTOM = -50.0
+DIVIDER_WIDTH = 2.0
+DIVIDER_LENGTH = 22.6
 DIVIDER_SEGMENTS = 9
 LEVEL_TAP = 4
 HOLD_MIM = (75.5, -31.0)
 HOLD_SIZE = (104.0, 26.0)
-VSS_ROUTE = (-33.5, -32.5)
+VSS_ROUTE = (-52.5, -51.5)
 
 FIXED_MIM = (len(ORDER) * PITCH + 1.5, UNIT_MIM[1])
 FIXED_SIDE = 21.7
@@ -318,8 +319,8 @@ def divider(cell, parts):
         left = DIVIDER_X + index * DIVIDER_PITCH + 0.02
         rect(cell, METAL1, left, y - 0.13, left + DIVIDER_PITCH + 0.46, y + 0.13)
 
-    # vdd into the first segment, vss out of the last
-    rect(cell, METAL1, DIVIDER_X + 0.02, top_head - 0.13, DIVIDER_X + 0.48, DRIVER_VDD[0] + 0.1)
+    # vdd into the first segment from the lower row's rail, vss out of the last
+    rect(cell, METAL1, DIVIDER_X + 0.02, top_head - 0.13, DIVIDER_X + 0.48, LOW_VDD[0] + 0.1)
     last = DIVIDER_X + (DIVIDER_SEGMENTS - 1) * DIVIDER_PITCH
     rect(cell, METAL1, last + 0.02, VSS_ROUTE[1] - 0.1, last + 0.48, bottom_head + 0.13)
 
@@ -347,7 +348,7 @@ def hold(cell, parts):
     rect(cell, TOPMETAL1, strap_x - 1.5, y + 1.0, strap_x + 1.5, sum(VSS_ROUTE) / 2 + 0.5)
     place(cell, parts["via5t"], strap_x, sum(VSS_ROUTE) / 2)
     place(cell, parts["via15"], strap_x, sum(VSS_ROUTE) / 2)
-    rect(cell, METAL1, HOLD_MIM[0] - 18.0, VSS_ROUTE[0], strap_x + 0.5, VSS_ROUTE[1])
+    rect(cell, METAL1, DIVIDER_X + (DIVIDER_SEGMENTS - 1) * DIVIDER_PITCH, VSS_ROUTE[0], strap_x + 0.5, VSS_ROUTE[1])
 
 
 def dummy(cell, parts, x):
@@ -367,7 +368,7 @@ def build(path):
     parts = {
         "switch": device("nmos", "cap_bank_switch", w="10.5u", l="0.13u", ng=2),
         "pullup": device("rhigh", "cap_bank_pullup", w="0.5u", l=f"{PULLUP_LENGTH}u"),
-        "segment": device("rhigh", "cap_bank_segment", w="0.5u", l=f"{DIVIDER_LENGTH}u"),
+        "segment": device("rhigh", "cap_bank_segment", w=f"{DIVIDER_WIDTH}u", l=f"{DIVIDER_LENGTH}u"),
         "unit": device("cmim", "cap_bank_mim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u"),
         "fixed": device("cmim", "cap_bank_fixed", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u"),
         "hold": device("cmim", "cap_bank_hold", w=f"{HOLD_SIZE[0]}u", l=f"{HOLD_SIZE[1]}u"),
@@ -431,7 +432,8 @@ def build(path):
     rect(top, NWELL, DRIVER_X - 1.0, NWELL_BOTTOM, DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.2,
          DRIVER_VDD[1] + 0.5)
     place(top, parts["well_tie"], DRIVER_X - 0.4, DRIVER_VDD[0] + 0.1)
-    rect(top, METAL1, VDD_LINK_X - 0.35, DRIVER_VDD[0], DIVIDER_X + 0.48, DRIVER_VDD[1])
+    rect(top, METAL1, VDD_LINK_X - 0.35, DRIVER_VDD[0], DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.0,
+         DRIVER_VDD[1])
 
     # lower row's rail and well, its vdd linked on Metal2 to the upper rail
     lower_right = DRIVER_X + 3 * DRIVER_PITCH + LOWER["gate"] + 1.6
