@@ -347,8 +347,11 @@ once gate has fallen. The low path is two devices in series on gate and bit, so 
 before gate falls. At turn-on rest falls a stage ahead of gate, and plevel and the low device
 share gate as before. Break before make alone left the level 136 mV low at slow_cold
 (schematic), because each drain that turns off draws about 33 fC and fifteen do so at wake,
-with the level recovering through 137 kohm. The divider segments are now a quarter as long
-and the hold MIM is 4.0 pF, so the level recovers through 34 kohm. Each drain now settles
+with the level recovering through 137 kohm. The divider now has a quarter of the resistance
+and the hold MIM is 4.0 pF, so the level recovers through 34 kohm. Segments a quarter as long
+stopped calibrate's transient at tt on 'timestep too small' at the 75 ns clock edge, with the
+trapezoidal 8 ps step (gear went through), while segments of the first length passed. The
+segments are therefore 2 um wide at the first length of 22.6 um. Each drain now settles
 within 2 % of the level in 7 to 10 ns (level bench, slow_hot), and the level is read against
 its rest by the row bank_level_departure, which holds it within 0.1 V.
 
