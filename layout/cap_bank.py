@@ -77,6 +77,7 @@ DIVIDER_WIDTH = 2.0
 DIVIDER_LENGTH = 22.6
 DIVIDER_SEGMENTS = 9
 LEVEL_TAP = 4
+LEVEL_RISER_X = 60.5
 HOLD_MIM = (75.5, -31.0)
 HOLD_SIZE = (104.0, 26.0)
 VSS_ROUTE = (-52.5, -51.5)
@@ -324,10 +325,11 @@ def divider(cell, parts):
     last = DIVIDER_X + (DIVIDER_SEGMENTS - 1) * DIVIDER_PITCH
     rect(cell, METAL1, last + 0.02, VSS_ROUTE[1] - 0.1, last + 0.48, bottom_head + 0.13)
 
-    # mid level from the top link of the fourth and fifth segments
+    # mid level from the top link of the fourth and fifth segments, up beside the drivers
     tap_x = DIVIDER_X + (LEVEL_TAP - 0.5) * DIVIDER_PITCH + 0.25
     stack(cell, tap_x, top_head, METAL3)
-    rect(cell, METAL3, tap_x - 0.15, top_head - 0.15, tap_x + 0.15, LEVEL_LINE[1])
+    rect(cell, METAL3, tap_x - 0.15, top_head - 0.15, LEVEL_RISER_X + 0.15, top_head + 0.15)
+    rect(cell, METAL3, LEVEL_RISER_X - 0.15, top_head - 0.15, LEVEL_RISER_X + 0.15, LEVEL_LINE[1])
 
 
 def hold(cell, parts):
@@ -432,8 +434,7 @@ def build(path):
     rect(top, NWELL, DRIVER_X - 1.0, NWELL_BOTTOM, DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.2,
          DRIVER_VDD[1] + 0.5)
     place(top, parts["well_tie"], DRIVER_X - 0.4, DRIVER_VDD[0] + 0.1)
-    rect(top, METAL1, VDD_LINK_X - 0.35, DRIVER_VDD[0], DRIVER_X + 3 * DRIVER_PITCH + COLUMNS["low"] + 3.0,
-         DRIVER_VDD[1])
+    rect(top, METAL1, VDD_LINK_X - 0.35, DRIVER_VDD[0], driver_right + 1.4, DRIVER_VDD[1])
 
     # lower row's rail and well, its vdd linked on Metal2 to the upper rail
     lower_right = DRIVER_X + 3 * DRIVER_PITCH + LOWER["gate"] + 1.6
