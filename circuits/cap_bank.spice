@@ -42,7 +42,7 @@ xfixed out vss cap_cmim w=21.7u l=21.7u ; 717 fF, code 7 tunes to 2.44 GHz at tt
 * Mid level, 5/9 of vdd
 * Nine equal segments hold the ratio through the corners, for about 7 uA at tt.
 * Every drain that turns off draws about 33 fC from the level. Waking from code 15 and
-* stepping on the calibration timing, the level is at most 78 mV under its rest at a decision.
+* stepping on the calibration timing, the level is at most 73 mV under its rest at a decision.
 xupper1 vdd upper1 vss rhigh w=2u l=22.6u ; 2 um wide for a quarter of the first divider's resistance, at a length calibrate's 8 ps steps can follow
 xupper2 upper1 upper2 vss rhigh w=2u l=22.6u
 xupper3 upper2 upper3 vss rhigh w=2u l=22.6u

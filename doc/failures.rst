@@ -335,10 +335,10 @@ on the calibration timing, read at the comparator's 16 deciding edges. The level
      - 190 mV
      - 190 mV
    * - break before make, 4.0 pF, 7 uA divider
-     - 68 mV
-     - 67 mV
-     - 78 mV
-     - 68 mV
+     - 62 mV
+     - 61 mV
+     - 73 mV
+     - 63 mV
 
 On the schematic at tt, the bit 0 driver passed 15 fC through its low device while its level
 devices conducted, out of the 69 fC it drew from the level at turn-off. The drivers now break
