@@ -345,7 +345,7 @@ devices conducted, out of the 69 fC it drew from the level at turn-off. The driv
 before make. rest, the nor of bit and gate, drives nlevel, so the level devices only come on
 once gate has fallen. The low path is two devices in series on gate and bit, so bit opens it
 before gate falls. At turn-on rest falls a stage ahead of gate, and plevel and the low device
-share gate as before. Break before make alone left the level 136 mV low at slow_cold
+share gate as before. Break before make alone left the level 135 mV low at slow_cold
 (schematic), because each drain that turns off draws about 33 fC and fifteen do so at wake,
 with the level recovering through 137 kohm. The divider now has a quarter of the resistance
 and the hold MIM is 4.0 pF, so the level recovers through 34 kohm. Segments a quarter as long
