@@ -46,7 +46,7 @@ Pins
    * - manual, code_in[3:0]
      - in
      - CMOS
-     - pass code_in straight to the bank
+     - pass code_in straight to the bank; manual stops a sweep two clock cycles later
    * - done
      - out
      - CMOS
@@ -62,8 +62,9 @@ and the comparator returns better.
 Calibration sequence
 --------------------
 
-Counts are 50 ns cycles after en rises. Codes change on rising edges, and arm and force are
-launched on falling edges, so they are steady through each high half.
+Counts are 50 ns cycles after en rises. Codes change on rising edges. arm, force and cmp_en
+are launched on falling edges, so they are steady through each high half and a change of
+cmp_en never races the comparator's clock gate, which takes it while clk is low.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +74,7 @@ launched on falling edges, so they are steady through each high half.
    * - 0 to 2
      - en synchronised by two flops, the LNA bias settles from the raw en
    * - 2
-     - det_en and cmp_en high, code 0 applied
+     - det_en high and code 0 applied on the rising edge, cmp_en high on the falling edge
    * - 5
      - force: code 0 is sampled as the held best
    * - 4 + 2k
@@ -81,7 +82,8 @@ launched on falling edges, so they are steady through each high half.
    * - 5 + 2k
      - arm: the comparator decides on the rising edge and samples det when better
    * - 36
-     - best code applied, done high, det_en and cmp_en low
+     - best code applied, done high and det_en low on the rising edge, cmp_en low on the
+       falling edge; the comparator's clock gate passes no latch pulse after this edge's own
 
 The whole sequence takes 1.806 us from en to done.
 

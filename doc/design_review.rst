@@ -205,9 +205,9 @@ modes and the five drawn blocks. An entry that waits for later work says which.
      - serious
      - M1 and M2 are six rfnmos cells each with rfmode=1, and our own extracted netlist
        (layout/merge.py) puts Magic's fingers back into the drawn cells.
-     - Done. M1's gate input resistance reads 8.8 ohm on the schematic at tt
-       (benches/gate_resistance.sp). NF with rfmode=1 is 2.78 dB at slow_hot, extracted,
-       in the noise_figure and core_noise_figure rows.
+     - Done. The six cells' gate resistance as the RF model holds it is 7.92 ohm at every
+       corner, held by the row m1_gate_resistance (R39). NF with rfmode=1 is in the
+       noise_figure and core_noise_figure rows, extracted.
    * - R24
      - An off bank switch rested at vdd and reached 1.73 V at -20 dBm at fast_cold, and M2's
        drain (out) reached 1.85 V against its bulk.
@@ -274,14 +274,15 @@ modes and the five drawn blocks. An entry that waits for later work says which.
    * - R33
      - lowgain during a sweep would leave the tank up to 11 codes off.
      - serious
-     - tune_ctrl turns the shunt on only after done.
+     - tune_ctrl holds the shunt off while a sweep runs (amended by R48, so manual mode keeps
+       lowgain).
      - Waits for the lowgain mode.
    * - R34
      - The CI budget had no line for the new runs.
      - serious
      - Each run prints its CPU, and CI prints its total.
-     - Done for this release: .ci/run prints the total CPU of every child. calibrate costs
-       about 20 CPU minutes a corner, twice the plan's aim (see the README).
+     - Done, and restated by R46: .ci/run prints the CPU of each step, each command bench's
+       own CPU and the total, and doc/ci_cpu.rst keeps them for the release.
    * - R35
      - Faults in drawn blocks stopped reaching the simulated netlist, and drawing lna_bias closes
        the replica loop for good.
@@ -301,6 +302,149 @@ modes and the five drawn blocks. An entry that waits for later work says which.
      - serious
      - A core transient from -20 to -6 dBm comes first, then a switched attenuation ahead of M1
        if M1 compresses first.
+     - Waits for the lowgain mode.
+
+Review of the RF-path work and of the open work read together
+-------------------------------------------------------------
+
+The RF-path release (six RF cells a device, the merged extraction, the comparator's clock gate
+and the strong-signal rows) was reviewed with short runs of its own, and the work still open
+(the modes and the three remaining layouts) was read against the plan and the budgets. Figures
+below come from ``signoff sim`` runs at one corner each on the extracted core and bank unless
+the entry says otherwise, and the release's CI run is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R38
+     - M2's isolated p-well was in no netlist. The isolbox puts about 213 fF (tt) from mid to vdd
+       and 48 fF from vdd to the substrate, so mid held 244 fF in place of 462 fF and its pole
+       sat at 20.0 GHz in place of 10.6 GHz.
+     - serious
+     - layout/lna_core.py declares its isolbox, and layout/merge.py adds both junctions to our
+       extracted netlist as capacitors at the kit's diode model value for the drawn size, at the
+       operating point of the corner that gives the largest (218 fF and 50 fF, slow_hot). The
+       merge fails on an isolbox drawn but not declared, or of another size, and is written for
+       any drawn block, so lna_bias's M2R takes the same path. signoff 1.6c refuses the kit's
+       isolbox device in lvs and pex, which the 'tool:' row lna_core_isolbox in signoff/pending
+       records.
+     - Done. The isolbox bench of signoff/lna_core.toml holds the merged capacitors to the
+       kit's isolbox at every corner (rows isolbox_pwell_junction and
+       isolbox_substrate_junction, least margin 0.37 fF at slow_hot), with the fault
+       layout_isolbox_stale_bias. Tests in tests/test_isolbox.py and tests/test_merge.py. With
+       the junctions in, NF rose by 0.05 to 0.10 dB and gain fell by 0.07 to 0.19 dB, and the
+       largest delta went from 0.9716 to 0.9738. Every row still holds, so the design did not
+       move. Figures before and after are in the README.
+   * - R39
+     - The gate-resistance bench had no row, so signoff never ran it, and pointing the core at
+       Magic's single fingers lowered NF at tt from 2.252 to 2.205 dB with nothing failing.
+     - serious
+     - The gate_resistance command bench finds M1 as the core's devices on src in the netlist
+       simulated and puts their rg in parallel, whatever the devices are named. The deck's own
+       figure is printed as the input resistance seen through the g1 wiring.
+     - Done. The row m1_gate_resistance (5 to 20 ohm) reads 7.92 ohm at every corner. The fault
+       layout_core_single_fingers, which hands signoff Magic's finger-by-finger netlist, reads
+       2.59 ohm and is caught. Tests in tests/test_gate_resistance.py.
+   * - R40
+     - short_decision_pulses had no row, and the quiet row counted crossings of 0.4 vdd on the
+       latch outputs only.
+     - minor
+     - calibrate also prints clk_n's lowest level and the latch outputs' highest level from
+       done plus 30 ns to the end of the run, as fractions of vdd.
+     - Done. Rows comparator_full_decision_pulses (0), comparator_clock_high_after_done (at
+       least 0.9) and comparator_latch_low_after_done (at most 0.1) at every corner. At tt they
+       read 0, 0.989 and 0.0004. Tests in tests/test_calibrate.py.
+   * - R41
+     - A synchroniser written without a reset passed the reset test, because the clock ran for
+       four cycles in reset.
+     - minor
+     - The reset test holds the clock still for the first 200 ns of reset and counts unknown
+       registers and outputs there.
+     - Done. tests/test_ctrl.py applies a deliberate no-reset patch of en_sync to a copy of
+       tune_ctrl and sees 2 unknown register bits with the clock held.
+   * - R42
+     - cmp_en was decoded from the asynchronous manual, so manual could drop it just before a
+       rising edge and give the latch a short pulse.
+     - minor
+     - cmp_en leaves tune_ctrl from a flop on the falling edge, and manual reaches the
+       sequencer, the strobes and that flop through a two-flop synchroniser. An asynchronous
+       rst_n still clears cmp_en at once, since every register must reset with the clock
+       stopped. A reset within a few hundred picoseconds of a rising edge can still shorten one
+       pulse, whose decision the reset throws away with best and the sequencer.
+     - Done. controller_bench toggles manual in each of cycles 0 to 44 of a sweep, after done
+       and with en low (227 cases, 0 failures), and checks that cmp_en changes on falling
+       edges only. calibrate at tt holds the same code with every transient measure unchanged.
+   * - R43
+     - The off-drain level fell through a sweep (600 mV at rest, 364 mV after the last step at
+       slow_cold), because each bit driver's level devices turned on before its low device
+       turned off.
+     - minor
+     - The bit driver breaks before it makes: a NOR of bit and gate drives the level nmos, and
+       the low path is two devices in series, on gate and on bit. Break-before-make alone still
+       left a 135 mV droop (schematic, slow_cold), because fifteen drains charge at wake, so the
+       divider carries about 7 uA (a quarter of its resistance) and the hold MIM is 4.0 pF.
+     - Done. The level bench of signoff/cap_bank.toml steps the extracted bank on the
+       calibration timing from a held code 15 and holds the largest departure at a decision
+       edge within 0.1 V (row bank_level_departure): 62, 61, 73 and 63 mV at tt, slow_hot,
+       slow_cold and fast_cold, against 185 to 191 mV with the old driver. Tests in
+       tests/test_bank_level.py.
+   * - R44
+     - -10 dBm overstresses the bank in the only mode built, and nothing listed it.
+     - serious, for the modes
+     - lowgain and lowpower stand in signoff/pending as not built, with the -10 dBm figures.
+       The datasheet states -20 dBm as the largest input a wake-up tolerates, and the
+       compression bench gives the input 1 dB point in high gain.
+     - Listed. The row compression_high_gain (at least -20 dBm) holds the high-gain 1 dB point
+       at every corner. The -10 dBm rows wait for the lowgain mode.
+   * - R45
+     - Stale figures and comments: calibrate's CPU, the latch window, the printed supply window
+       and the core's sizing comments.
+     - minor
+     - Brought up to date from the runs that make them.
+     - Done. calibrate prints its supply window as 1.925 to 1.975 us, circuits/lna_core.spice
+       gives 7.9 ohm, 0.10 dB, a 10.6 GHz mid pole and 133 fF (schematic) or 160 fF
+       (extracted) of M1 gate capacitance, and the README's CPU and window figures come from
+       this release's CI run.
+   * - R46
+     - The open work broke the 200 CPU minute budget, which was stated in a unit CI does not
+       measure.
+     - serious
+     - .ci/run prints the CPU of each step and trivane/cpu.py the CPU that each command bench
+       printed, in CI's own units.
+     - Done. doc/ci_cpu.rst holds this release's CI run by step and by bench, for the modes and
+       the three layouts to budget against.
+   * - R47
+     - lowpower had none of the default mode's guard rows.
+     - serious
+     - The lowpower calibrate bench carries every row of the default one, and the bias loop runs
+       with lowpower high.
+     - Waits for the lowpower mode.
+   * - R48
+     - "Shunt on only after done" would break manual mode, and a strong input at wake is
+       uncovered.
+     - serious
+     - The shunt follows lowgain whenever no sweep runs, and the datasheet states the largest
+       input a wake-up tolerates.
+     - The datasheet states -20 dBm. The shunt waits for the lowgain mode.
+   * - R49
+     - Once the three remaining blocks are drawn, the core and bank benches would still include
+       undrawn schematics, and M2R needs an isolbox too.
+     - serious
+     - Every configuration lists each drawn block its benches instantiate. The isolbox
+       junctions are handled per drawn block.
+     - The merge and the isolbox bench take any block that declares an isolbox. The
+       configurations wait for the three layouts.
+   * - R50
+     - A lowgain-at-wake bench holding "the default run's code" would compare two benches.
+     - serious
+     - The default calibrate bench runs with lowgain high from before en, and the lowgain deck
+       finds its own high-gain peak code.
      - Waits for the lowgain mode.
 
 Comparator threshold window
