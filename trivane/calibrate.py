@@ -4,7 +4,6 @@ Run by signoff as a command bench. It prints the calibrated figures as 'name = v
 and exits non-zero when any simulation or measure fails.
 """
 
-import os
 import resource
 import time
 from pathlib import Path
@@ -12,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
-                      run_bench, start)
+from .ngspice import (SimulationError, checked_waveform, environment, finish, need, need_files, prepare_run_folder,
+                      print_figures, run_bench, start)
 from .probes import drain_nodes, net_probe
 from .spice_data import DataError, column, read_raw, read_wrdata
 
@@ -61,14 +60,7 @@ def logic_edges(times, wave, vdd, band=(0.45, 0.55)):
 
     The level starts wherever the node first leaves the band, and that start is not an edge.
     """
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
-        raise SimulationError("a waveform needs matching time and value vectors of two points or more")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
-        raise SimulationError("a waveform holds a value that is not finite")
-    if np.any(np.diff(times) < 0):
-        raise SimulationError("a waveform's time does not rise")
+    times, wave = checked_waveform(times, wave)
     if not vdd > 0:
         raise SimulationError(f"vdd {vdd} is not positive")
     level = np.full(len(wave), -1)

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
-                      run_bench, start)
+from .ngspice import (SimulationError, checked_waveform, environment, finish, need, need_files, prepare_run_folder,
+                      print_figures, run_bench, start)
 from .spice_data import DataError, column, read_raw
-from .strong import nearest_code, sweep_peaks
+from .strong import tune_to_tone
 
 SOURCE_OHM = 50.0
 TONE_HZ = 2.44e9
@@ -52,14 +52,7 @@ def source_line(levels_dbm, first=FIRST_STEP_S, step=STEP_S, edge=EDGE_S, freque
 
 def fundamental_amplitude(times, wave, start, stop, frequency=TONE_HZ, points_per_period=64):
     """Peak amplitude of the tone in a window, by a least-squares fit of a sine, a cosine and an offset."""
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
-        raise SimulationError("a waveform needs matching time and value vectors of two points or more")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
-        raise SimulationError("a waveform holds a value that is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise SimulationError("a waveform's time does not rise")
+    times, wave = checked_waveform(times, wave)
     if not start < stop or start < times[0] or stop > times[-1] * (1 + 1e-9):
         raise SimulationError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the run")
     inside = np.count_nonzero((times >= start) & (times <= stop))
@@ -107,15 +100,9 @@ def main():
     need_files(run_folder, "header.spice", "cells.spice")
     started = time.time()
 
-    # code that tunes the tank to 2.44 GHz
-    need(finish(start(benches / "strong_ac.sp", run_folder, "strong_ac.log")), "ac_complete", "strong_ac.log")
-    peaks = sweep_peaks(run_folder)
-    code = nearest_code(peaks)
+    code, _ = tune_to_tone(run_folder, benches, vdd)
 
     # stepped tone at that code
-    bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
-    (run_folder / "strong_code.spice").write_text(
-        "".join(f".param bit{bit}_level={level:g}\n" for bit, level in enumerate(bits)))
     (run_folder / "compression_source.spice").write_text(source_line(LEVELS_DBM))
     run_s = FIRST_STEP_S + STEP_S * (len(LEVELS_DBM) - 1)
     (run_folder / "compression_time.spice").write_text(f".csparam run_s={run_s:g}\n")

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 KIT_OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 MEASURE_FAILED = re.compile(r"meas\S*\s+.*failed|Error: measure", re.IGNORECASE)
@@ -83,6 +85,19 @@ def parse_log(text, where="log"):
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return figures
+
+
+def checked_waveform(times, wave):
+    """Time and value of a saved node as float arrays, refusing a waveform that is short, garbled or out of order."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.ndim != 1 or times.shape != wave.shape or len(times) < 2:
+        raise SimulationError("a waveform needs matching time and value vectors of two points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(wave)):
+        raise SimulationError("a waveform holds a value that is not finite")
+    if np.any(np.diff(times) < 0):
+        raise SimulationError("a waveform's time does not rise")
+    return times, wave
 
 
 def need(figures, name, where="log"):

@@ -136,6 +136,17 @@ def sweep_peaks(run_folder):
     return peaks
 
 
+def tune_to_tone(run_folder, benches, vdd):
+    """Sweep every code with strong_ac.sp, then set the bit levels of the code whose peak lies nearest 2.44 GHz."""
+    need(finish(start(benches / "strong_ac.sp", run_folder, "strong_ac.log")), "ac_complete", "strong_ac.log")
+    peaks = sweep_peaks(run_folder)
+    code = nearest_code(peaks)
+    bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
+    (Path(run_folder) / "strong_code.spice").write_text(
+        "".join(f".param bit{bit}_level={level:g}\n" for bit, level in enumerate(bits)))
+    return code, peaks
+
+
 def main():
     env = environment("SIGNOFF_DIR", "SIGNOFF_VDD")
     root = Path.cwd()
@@ -152,15 +163,9 @@ def main():
     devices = mos_devices(text, top_instance((benches / "strong_tran.sp").read_text()), BLOCKS)
     write_probes(run_folder, devices)
 
-    # code that tunes the tank to 2.44 GHz
-    need(finish(start(benches / "strong_ac.sp", run_folder, "strong_ac.log")), "ac_complete", "strong_ac.log")
-    peaks = sweep_peaks(run_folder)
-    code = nearest_code(peaks)
+    code, peaks = tune_to_tone(run_folder, benches, vdd)
 
     # tone at that code
-    bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
-    (run_folder / "strong_code.spice").write_text(
-        "".join(f".param bit{bit}_level={level:g}\n" for bit, level in enumerate(bits)))
     finish(start(benches / "strong_tran.sp", run_folder, "strong_tran.log"))
     try:
         waves = read_raw(run_folder / "strong_tran.raw")
