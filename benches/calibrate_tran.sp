@@ -32,8 +32,22 @@ abridge_in [low low low low low better en reset_n clk] [d_code3 d_code2 d_code1 
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 actrl [d_code3 d_code2 d_code1 d_code0 d_manual d_better d_en d_reset_n d_clk] [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] null controller
 .model controller d_cosim simulation="./tune_ctrl.so"
-abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0] [done cmp_en det_en force arm b3 b2 b1 b0] bridge_out
+abridge_out [d_done d_cmp_en d_det_en d_force d_arm d_b3 d_b2 d_b1 d_b0]
++ [done_pad cmp_en_pad det_en_pad force_pad arm_pad b3_pad b2_pad b1_pad b0_pad] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* controller outputs through the same pad resistance as the clock
+* Without it the step collapsed at the 75 ns clock edge at tt (on the supply's branch) once
+* cmp_en moved to the falling edge and the bank's drivers broke before making.
+rdone done_pad done 100
+rcmp_en cmp_en_pad cmp_en 100
+rdet_en det_en_pad det_en 100
+rforce force_pad force 100
+rarm arm_pad arm 100
+rb3 b3_pad b3 100
+rb2 b2_pad b2 100
+rb1 b1_pad b1 100
+rb0 b0_pad b0 100
 
 * trapezoidal at 8 ps: a coarser step warps the tank against the tone
 * The run is started from .control so that it can also write the waveforms for the datasheet.

@@ -384,6 +384,12 @@ about 35 % more CPU, and 100 ohm in series with each bridge output also ran thro
 now runs at an abstol of 0.1 nA, well under any current it measures, and all four corners run
 through (calibrate, extracted core and bank).
 
+The collapse came back at the same edge at tt once cmp_en moved to the falling edge, the bank's
+drivers broke before making and M2's well junctions were in, this time on the supply's branch,
+while slow_hot and slow_cold ran through. The controller's outputs now reach the blocks through
+100 ohm, as the clock and enable already did, and a 160 ns run of the same deck at tt goes
+through where the unchanged deck stops at 75 ns.
+
 Calibrate over its CPU aim
 --------------------------
 The calibrate bench was aimed at 10 CPU minutes a corner on a quiet machine. On the extracted

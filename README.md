@@ -127,22 +127,24 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make calibrate` | installs the Python packages, builds tune_ctrl for d_cosim and the two layouts, and runs the calibrated whole circuit at tt, printing its results table |
 | `make test` | installs the Python packages and runs the pytest suite of the Python measurements |
 
-CI (`.ci/run`) installs the packages, builds from source (tune_ctrl and the layouts), runs
-`signoff run` on signoff/cap_bank.toml, signoff/lna_core.toml and signoff/trivane.toml, then
-`make datasheet` and `make test`, and prints `signoff/pending`, the list of what is not met
-or not built yet. `make datasheet` writes the curves and results table of doc/datasheet.rst
-from the last `signoff run signoff/trivane.toml`, and leaves Touchstone and noise-figure files
-in build/datasheet/. `make layout-png` redraws the layout pictures in doc/, `make
-crossings` runs the crossings of doc/crossings.rst and `make resistance` extracts the two
-drawn blocks with wire resistance for doc/resistance.rst.
+CI (`.ci/run`) installs the packages, builds from source (tune_ctrl, the model and the
+layouts), runs `signoff run` on signoff/cap_bank.toml, signoff/lna_core.toml and
+signoff/trivane.toml, then `make datasheet` and `make test`, and prints `signoff/pending`, the
+list of what is not met or not built yet. It also prints the CPU of each of those steps, the
+CPU that each command bench printed (trivane/cpu.py writes both as build/ci_cpu.rst) and the
+total. `make datasheet` writes the curves and results table of doc/datasheet.rst from the last
+`signoff run signoff/trivane.toml`, and leaves Touchstone and noise-figure files in
+build/datasheet/. `make layout-png` redraws the layout pictures in doc/, `make crossings` runs
+the crossings of doc/crossings.rst and `make resistance` extracts the two drawn blocks with
+wire resistance for doc/resistance.rst.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um, each six RF cells of five 3.333 um fingers, L = 0.13 um, 3 mA; M2 in an isolated p-well with its body on mid; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 7,361 um2 |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 at 100 um, each six RF cells of five 3.333 um fingers, L = 0.13 um, 3 mA; M2 in an isolated p-well with its body on mid, whose junctions (218 fF mid to vdd, 50 fF vdd to vss) the merge adds to the extracted netlist; Cex 363 fF; Cin 2 pF; Rb 7.9 kohm; drawn, 7,361 um2 |
 | lna_bias | circuits/lna_bias.spice | 1/30 replica of M1 and M2 fed by iref = 100 uA; 5 uA nbias for the detector and comparator |
-| cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches; each off drain rests at 5/9 of vdd through one 25 kohm rhigh, from a held divider that its bit driver passes through a transmission gate; returns strapped to a 6 um vss bus with pins at both ends; drawn, 12,786 um2 |
+| cap_bank | circuits/cap_bank.spice, layout/cap_bank.py | 717 fF fixed MIM and 1, 2, 4, 8 units of 37 fF MIM with 10.5 um switches; each off drain rests at 5/9 of vdd through one 25 kohm rhigh, from a divider of about 7 uA held by 4.0 pF, which its bit driver passes through a transmission gate; the driver breaks before it makes, so the level never feeds the low path; returns strapped to a 6 um vss bus with pins at both ends; drawn, 16,455 um2 |
 | env_detector | circuits/env_detector.spice | 16 um source follower in two 8 um fingers, 0.5 pF hold, 10 uA sink, two-section RC filter |
 | sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample; a clock gate stops the latch clock while cmp_en is low |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
@@ -158,30 +160,41 @@ all of Magic's wiring capacitance kept. Every configuration names it as lna_core
 netlist, and signoff checks it against the schematic and Magic's capacitance. The helper
 configuration layout/extract.toml gives Magic's own extraction for the merge.
 
+M2's isolated p-well is a pair of junctions that Magic writes no device for, and signoff 1.6c
+refuses the kit's isolbox device in the schematic and in our extracted netlist (the 'tool:'
+row lna_core_isolbox in signoff/pending). The drawing script therefore declares its isolbox,
+and the merge adds both junctions to build/rf/lna_core.spice as capacitors at the kit's diode
+model value for the drawn size and the core's operating point, taking the largest corner
+(layout/isolbox.py, with its bias table layout/isolbox_bias.toml). The isolbox bench of
+signoff/lna_core.toml holds those capacitors to the kit's own isolbox at every corner, and the
+gate_resistance bench holds M1's six cells at the RF model's 7.9 ohm of gate resistance.
+
 ## Calibration sequence
 
-Counts are 50 ns cycles of the 20 MHz clock after en rises. Codes change on rising edges, and
-arm and force are launched on falling edges so they are steady through each high half.
+Counts are 50 ns cycles of the 20 MHz clock after en rises. Codes change on rising edges. arm,
+force and cmp_en are launched on falling edges, so they are steady through each high half and
+cmp_en never races the comparator's clock gate, which takes it while clk is low. manual passes
+code_in to the bank at once and reaches the sequencer through a two-flop synchroniser.
 
 | Cycle | Action |
 |---|---|
 | 0 to 2 | en synchronised by two flops, the LNA bias settles from the raw en |
-| 2 | det_en and cmp_en high, code 0 applied |
+| 2 | det_en high and code 0 applied on the rising edge, cmp_en high on the falling edge |
 | 5 | force: code 0 is sampled as the held best |
 | 4 + 2k | code k applied, for k = 1 to 15 |
 | 5 + 2k | arm: the comparator decides on the rising edge, samples det in the high half when better, and the controller records k on the falling edge |
-| 36 | best code applied, done high, det_en and cmp_en low; the comparator's clock gate lets this edge's latch pulse finish and passes no later one |
+| 36 | best code applied, done high and det_en low on the rising edge, cmp_en low on the falling edge; the comparator's clock gate lets this edge's latch pulse finish and passes no later one |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file, trivane_rf.spice and coil.spice |
-| benches/ | the calibrate, strong-signal and stability decks; benches/blocks/ holds each block's own testbenches |
+| benches/ | the calibrate, strong-signal, compression, stability, isolbox, gate-resistance and bank-level decks; benches/blocks/ holds each block's own testbenches |
 | rtl/, tb/ | tune_ctrl.sv, its one-vector d_cosim wrapper, the self-checking Icarus bench with its behavioural gain and comparator model, and the reset test |
 | flow/ | the ORFS configuration, SDC and the script that runs the flow and prints route violations and slack at the slow and fast corners |
-| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate, threshold and strong-signal benches |
-| layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the merge of lna_core's extracted fingers into its RF cells, the own LU.b and wide-line measure, the layout pictures |
+| trivane/ | Python: gm/ID tables, ngspice and Touchstone readers, the RF measures, the calibrate, threshold, strong-signal, compression, isolbox, gate-resistance and bank-level benches, the datasheet and the CI CPU table |
+| layout/ | the gdstk drawing scripts of lna_core and cap_bank, the PCell loader, the merge of the extracted fingers into their RF cells with the isolbox junctions, the own LU.b and wide-line measure, the layout pictures |
 | signoff/ | trivane.toml, the locked limits and pending |
-| doc/ | datasheet, design review, design failures and crossings |
+| doc/ | datasheet, design review, design failures, crossings, resistance and CI CPU |
 | tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
