@@ -7,7 +7,7 @@ inductive source degeneration and a gate-source MIM gives the noise and power ma
 load is a coil with an rppd across it and a 4-bit binary bank of cap_cmim units. After
 enable, the tune_ctrl controller steps the bank through all 16 codes while a -30 dBm tone at
 2.44 GHz is applied, keeps the code with the largest detector level, applies it and powers the
-detector and comparator down. The LNA then draws about 3.1 mA from 1.2 V.
+detector and comparator down. The LNA then draws about 3.13 mA from 1.2 V at tt.
 
 Pins
 ----
@@ -92,14 +92,60 @@ The whole sequence takes 1.806 us from en to done.
 Results
 -------
 
-The table gives every row of the specification and every row of the project's own, with the
-least and largest figure over the four corners (tt, slow_hot, slow_cold and fast_cold) and the
-typical figure at tt. Rows run over mismatch give the mean over tt's samples as typical. The
+The table gives every row of the specification and every row of the project's own at each of
+the four corners (tt, slow_hot, slow_cold and fast_cold). Rows run over mismatch give the least
+and largest of their 20 samples, and rows judged at one corner give that corner alone. The
 source says what was simulated. "Extracted core and bank" means the whole circuit with the
 extracted netlists of the drawn lna_core and cap_bank and the schematics of the other blocks.
-The table is written by ``make datasheet`` from the last ``signoff run signoff/trivane.toml``.
+The table is written by ``make datasheet`` from the ``signoff run signoff/trivane.toml`` of
+CI's run of commit d484450 on 2026-12-25 (``bash .ci/run`` in a clean clone), the same
+run as the README's results.
 
 .. include:: datasheet_results.rst
+
+Input level
+-----------
+
+Every wake-up sweeps the bank in high gain, so the largest input that a wake-up tolerates is
+the one at which every device of lna_core, cap_bank and env_detector stays within the kit's
+limits in high gain: -20 dBm, where the strong-signal bench reads 1.366 V at worst at
+fast_cold (VDS, VGS or VGD, against 1.5 V, on a bank driver's pmos). At -10 dBm an off bank
+switch saw 1.625 V and out swung from 0.035 to 2.54 V on the previous release (fast_cold, code
+12, the design review's R44), so stronger inputs wait for the lowgain mode.
+
+The input 1 dB compression point in high gain comes from the compression bench, which steps a
+2.44 GHz tone from -30 to -13 dBm on the code tuned to 2.44 GHz and fits the fundamental at out
+over the last five periods of each step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Small-signal gain (dB)
+     - Input 1 dB compression (dBm)
+   * - tt
+     - 7
+     - 24.30
+     - -14.7
+   * - slow_hot
+     - 3
+     - 23.45
+     - -14.5
+   * - slow_cold
+     - 3
+     - 24.57
+     - -15.1
+   * - fast_cold
+     - 11
+     - 25.11
+     - -15.3
+
+The bench's code is the one whose gain peak lies nearest 2.44 GHz, which can differ by one
+from the calibrated code on a flat top. The figures come from the same CI run, extracted core
+and bank.
+
+.. image:: compression.png
 
 Curves
 ------
@@ -134,4 +180,5 @@ Layout
 .. image:: lna_core_layout.png
 .. image:: cap_bank_layout.png
 
-lna_core covers 7,361 um2 and cap_bank 9,274 um2 (``signoff run signoff/lna_core.toml --only drc,lvs``).
+lna_core covers 7,361 um2 and cap_bank 16,455 um2 (area figures of the same CI run's
+``signoff run signoff/cap_bank.toml``).

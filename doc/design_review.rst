@@ -417,8 +417,11 @@ the entry says otherwise, and the release's CI run is named in the README.
      - serious
      - .ci/run prints the CPU of each step and trivane/cpu.py the CPU that each command bench
        printed, in CI's own units.
-     - Done. doc/ci_cpu.rst holds this release's CI run by step and by bench, for the modes and
-       the three layouts to budget against.
+     - The measure is done: doc/ci_cpu.rst holds this release's CI run by step and by bench,
+       for the modes and the three layouts to budget against. The budget is not met. That run
+       took 245.9 CPU minutes on a machine that runs the same decks about twice as slowly as
+       the one that measured 114, so cuts to the threshold staircase and calibrate come before
+       the modes add runs.
    * - R47
      - lowpower had none of the default mode's guard rows.
      - serious

@@ -402,7 +402,10 @@ whole bench from about 3,000 CPU seconds a corner in a loaded CI run to 1,170 to
 seconds with four corners running side by side on eight cores (``signoff sim
 signoff/trivane.toml calibrate -j 4``). The rest is the comparator's 81 devices, the bias's 25,
 the bank's 43 and the core, which the design needs, so the bench stays at about 20 CPU minutes
-a corner, twice its aim.
+a corner, twice its aim. On the machine of the release with M2's well junctions and the
+break-before-make bank drivers, calibrate at tt with two other simulations beside it took
+1,256 CPU s on the previous release and 1,340 CPU s on the new one, and 1,571 to 1,641 CPU s a
+corner in CI's run, where CI's total came to 245.9 CPU minutes against its 200.
 
 cmp_en decoded from an asynchronous manual
 ------------------------------------------

@@ -21,95 +21,93 @@ once the best code is applied.
 
 ## Results
 
-The whole circuit now simulates the extracted netlists of the drawn lna_core and cap_bank, with
-lna_bias, env_detector and sample_comparator from their schematics. The extracted figures below
-come from CI's `signoff run signoff/trivane.toml` on a clean clone of this version (1,548 s
-wall on 8 cores). The schematic figures come from the last CI-style run before the layouts
-went in, when both blocks were still simulated from their schematics without wire loads. The
-core NF and bank range rows come from signoff/lna_core.toml and signoff/cap_bank.toml. The
-model's rows come from the model bench, which builds the Verilog-A model from block runs at
-each corner and sample. The limits are the specification's. The last lines of the three
-configurations in that run were:
+The figures below come from CI's run of commit d484450 on 2026-12-25 (`bash .ci/run` with
+CI=true and an empty HOME, in a clean clone with the lock beside it, 2,003 s wall on 8 cores).
+trivane.toml simulates the whole circuit with the extracted netlists of the drawn lna_core and
+cap_bank and the other three blocks from their schematics, so signoff labels its rows "met on
+the schematic". lna_core.toml and cap_bank.toml simulate both drawn blocks extracted. The model
+rows come from the Verilog-A model built from block runs at each corner and sample. The last
+lines of the three configurations were:
 
-    SIGNOFF PASS cap_bank: 5 passed; not applicable: lock, lef, rebuilt, goals
-    SIGNOFF PASS lna_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults
-    SIGNOFF PASS trivane: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS cap_bank: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS trivane: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-| Row | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz (dB) | at least 11 | extracted | 23.98 | 23.07 | 24.06 | 24.86 |
-| | | schematic | 24.34 | 23.41 | 24.29 | 25.12 |
-| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | extracted | 0.18 | 0.11 | 0.29 | 0.12 |
-| | | schematic | 0.23 | 0.14 | 0.16 | 0.16 |
-| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
-| | | schematic | 2.04 | 2.50 | 1.68 | 1.60 |
-| Largest in-band S11 (dB) | at most -7 (stretch -10) | extracted | -16.7 | -12.0 | -12.8 | -17.6 |
-| | | schematic | -18.5 | -16.1 | -17.0 | -13.8 |
-| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | extracted | 21.6 | 24.5 | 28.8 | 21.1 |
-| | | schematic | 26.9 | 30.5 | 37.3 | 26.7 |
-| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | extracted | 0.956 | 0.962 | 0.961 | 0.953 |
-| | | schematic | 0.951 | 0.957 | 0.956 | 0.951 |
-| Largest bank switch drain, all 15 units (V) | at most 1.5 | extracted | 1.35 | 1.21 | 1.22 | 1.49 |
-| | | schematic | 1.36 | 1.24 | 1.26 | 1.49 |
-| Calibration error (dB) | at most 0.5 | extracted | 0.045 | 0.041 | 0 | 0.009 |
-| Calibration time (us) | at most 2 | extracted | 1.806 | 1.806 | 1.806 | 1.806 |
-| Supply current after calibration (mA) | at most 5, tt | extracted | 3.10 | | | |
-| Chosen code (best code from the full sweep) | 2 to 13 | extracted | 6 (7) | 3 (4) | 4 (4) | 11 (12) |
-| Largest out voltage (V) | | extracted | 1.38 | 1.23 | 1.24 | 1.55 |
-| Transient peak less .ac peak (codes) | -0.25 to 0.25 | extracted | -0.19 | -0.08 | -0.08 | -0.11 |
-| Forced-sample det residue (mV) | -0.5 to 0.5 | extracted | 0.013 | 0.066 | 0.033 | -0.012 |
-| Gate bias error when code 0 is sampled (mV) | at most 1 | extracted | 0.012 | 0.063 | 0.051 | 0.015 |
-| Bias replica loop phase margin (degrees) | at least 60 | extracted core | 79.7 | 79.3 | 75.9 | 86.4 |
-| Comparator threshold, 20 samples, least to largest (dB) | 0.02 to 0.15 | extracted pair | 0.028 to 0.072 | 0.038 to 0.080 | 0.038 to 0.062 | 0.023 to 0.065 |
-| Core NF, drawn core and bank (dB) | at most 4.5 | extracted | 2.10 | 2.60 | 1.74 | 1.62 |
-| Bank range margin, drawn pair (MHz) | at least 0 | extracted | 138.9 | 51.2 | 54.9 | 39.8 |
-| Own LU.b and wide-line violations, both layouts | 0 | layout | 0 | | | |
-| Search on the model, 20 samples, least to largest (dB) | at most 0.5 | model | 0 to 0.049 | 0 to 0.047 | 0 to 0.066 | 0.008 to 0.072 |
-| Model gain less the transistors', worst of 16 codes (dB) | at most 1 | model and extracted pair | 0.007 | 0.008 | 0.007 | 0.007 |
-| Controller bench failures, reset unknowns | 0, 0 | RTL | 0, 0 | | | |
-| Controller flow: route violations, period, derate | 0, 50 ns, 5 % | routed layout | 0, 50, 5 | | | |
-| Controller setup and hold slack, slow and fast (ns) | at least 0 | routed layout | 13.66, 0.39 slow; 14.33, 0.13 fast | | | |
-
-The comparator threshold means over the 20 samples are 0.046, 0.055, 0.057 and 0.044 dB, at
-22 to 42 CPU seconds a sample under CI's load and about 25 s alone. With 85 C and 1.08 V at
-fast_cold, where the crossings put the detector's slope lowest, the same 20 samples read 0.025
-to 0.069 dB (mean 0.046, row comparator_threshold_hot_low_supply). The held code is one below the best on a flat peak,
-0.045 dB or less down, because the designed threshold keeps the held code on a near tie.
-Extraction moved the tank down by about two codes and took 2 to 5 dB of S11 margin at the
-slow corners, while the largest switch drain at fast_cold (1.493 V against 1.5 V) and the
-largest delta (0.962) kept the margins they had on the schematic. The calibrate bench takes 22
-to 23 CPU minutes a corner on the extracted pair in CI, and the four corners run in parallel.
-
-doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
-crossings` outside CI.
-
-### Comparator clock gate and strong signals
-
-The rows below are newer than that CI run. They come from `signoff sim signoff/trivane.toml
-calibrate --corner tt` and `signoff sim signoff/trivane.toml strong --corner CORNER` on the
-extracted lna_core and cap_bank, with the other blocks from their schematics.
+Figures in brackets are the previous release (commit f2b2ca7), from `signoff sim` runs of the
+same benches on the same machine, where a row moved. The compression figures in brackets come
+from the compression bench run on that release's circuits, and the strong-signal figure in
+brackets from that release's own CI run. They were taken before M2's well
+junctions, the break-before-make bank drivers and the falling-edge cmp_en went in. The limits
+are the specification's, or the project's own for the rows below the line of calibration time.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| StrongARM latch transitions from 30 ns after done to 2.12 us | 0 | 0 | | | |
-| Largest MOS oxide voltage at -20 dBm, lna_core, cap_bank and env_detector (V) | at most 1.5 | 1.582 | 1.431 | 1.470 | 1.726 |
-| Largest MOS junction reverse voltage at -20 dBm, same devices (V) | at most 1.6 | 1.682 | 1.508 | 1.559 | 1.852 |
-| out peak at -20 dBm (V) | | 1.682 | 1.508 | 1.559 | 1.852 |
-| Code tuned to 2.44 GHz (gain peak) | | 7 | 3 | 3 | 11 |
+| Gain at 2.44 GHz (dB) | at least 11 | 24.29 (24.48) | 23.47 (23.60) | 24.59 (24.65) | 25.13 (25.25) |
+| Band ripple, 2.402 to 2.480 GHz (dB) | at most 1 | 0.23 (0.12) | 0.14 (0.20) | 0.19 (0.24) | 0.16 (0.22) |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 (stretch 3) | 2.33 (2.25) | 2.88 (2.78) | 1.92 (1.86) | 1.79 (1.74) |
+| Largest in-band S11 (dB) | at most -7 (stretch -10) | -17.07 (-16.38) | -12.24 (-11.86) | -12.96 (-12.71) | -16.49 (-15.69) |
+| Least Rollett K, 16 codes, 0.1 to 10 GHz | above 1 | 8.45 (6.83) | 7.81 (6.00) | 6.19 (5.69) | 8.96 (7.69) |
+| Largest delta, 16 codes, 0.1 to 10 GHz | below 1 | 0.9691 (0.9666) | 0.9734 (0.9716) | 0.9740 (0.9713) | 0.9639 (0.9601) |
+| Calibration error (dB) | at most 0.5 | 0.037 (0) | 0 (0.028) | 0.005 (0.044) | 0.003 (0.035) |
+| Calibration time (us) | at most 2 | 1.806 | 1.806 | 1.806 | 1.806 |
+| Supply current after calibration (mA) | at most 5, tt | 3.129 (3.123) | | | |
+| Chosen code (best code from the full sweep) | 2 to 13 | 6 (7) [7 (7)] | 3 (3) [3 (4)] | 3 (4) | 11 (12) |
+| Largest bank switch drain (V) | at most 1.5 | 0.80 (0.78) | 0.73 (0.72) | 0.74 (0.73) | 0.88 (0.85) |
+| Largest out voltage in calibration (V) | | 1.418 | 1.229 | 1.250 | 1.487 (1.498) |
+| Transient peak less .ac peak (codes) | -0.25 to 0.25 | -0.12 | -0.12 | -0.11 | -0.16 |
+| Forced-sample det residue (mV) | -0.5 to 0.5 | 0.022 | 0.077 | 0.039 | -0.009 |
+| Gate bias error when code 0 is sampled (mV) | at most 1 | 0.012 | 0.060 | 0.043 | 0.022 |
+| Latch transitions after done | 0 | 0 | 0 | 0 | 0 |
+| Lowest clk_n after done (share of vdd) | at least 0.9 | 0.989 | 0.985 | 0.986 | 0.992 |
+| Highest latch output after done (share of vdd) | at most 0.1 | 0.0004 | 0.0005 | 0.0005 | 0.0003 |
+| Decision edges with a short latch pulse | 0 | 0 | 0 | 0 | 0 |
+| Largest VDS, VGS or VGD at -20 dBm (V) | at most 1.5 | 1.276 | 1.161 | 1.167 | 1.366 (1.346) |
+| Largest reverse VDB or VSB at -20 dBm (V) | at most 1.6 | 1.276 | 1.161 | 1.167 | 1.366 (1.346) |
+| Input 1 dB compression, high gain (dBm) | at least -20 | -14.68 (-14.43) | -14.54 (-14.52) | -15.10 (-15.21) | -15.26 (-14.97) |
+| Bias replica loop phase margin (degrees) | at least 60 | 81.1 | 79.3 | 75.7 | 87.3 |
+| Comparator threshold, 20 samples, least to largest (dB) | 0.02 to 0.15 | 0.029 to 0.053 | 0.039 to 0.062 | 0.036 to 0.063 | 0.023 to 0.066 |
+| Core NF, lna_core.toml (dB) | at most 4.5 | 2.33 | 2.88 | 1.93 | 1.79 |
+| M1 gate resistance in the RF model (ohm) | 5 to 20 | 7.92 | 7.92 | 7.92 | 7.92 |
+| M1 input resistance through the g1 wiring (ohm) | | 2.74 | 2.72 | 2.77 | 2.59 |
+| Isolbox p-well junction margin over the kit's model (fF) | at least 0 | 5.3 | 0.37 | 18.0 | 13.5 |
+| Isolbox substrate junction margin (fF) | at least 0 | 2.0 | 0.9 | 4.2 | 6.0 |
+| Bank range margin, cap_bank.toml (MHz) | at least 0 | 140.0 (131.8) | 53.7 (63.7) | 60.8 (68.5) | 34.6 (26.0) |
+| Off-drain level departure in a sweep (mV) | at most 100 | 62 (185) | 61 (173) | 73 (191) | 63 (190) |
+| Own LU.b and wide-line violations, both layouts | 0 | 0 | | | |
+| Search on the model, 20 samples, least to largest (dB) | at most 0.5 | 0 to 0.043 | 0 to 0 | 0.001 to 0.011 | 0 to 0.070 |
+| Model gain less the transistors', worst of 16 codes, nominal (dB) | at most 1 | 0.010 | 0.011 | 0.009 | 0.010 |
+| Controller bench failures, reset unknowns and registers | 0, 0, 0 | 0, 0, 0 | | | |
+| Controller route violations, period, derate | 0, 50 ns, 5 % | 0, 50, 5 | | | |
+| Controller setup and hold slack (ns) | at least 0 | slow 13.85 and 0.378, fast 14.40 and 0.127 (13.67 and 0.394, 14.33 and 0.133) | | | |
 
-The latch clock stops after done, so its last transition at tt falls at 1.850 us, 25 ns after
-done's own edge, and the supply current row reads vdd from 2.02 to 2.12 us (3.10 mA). The same
-calibrate run held code 7, the best code, with every one of the 15 decision edges giving the
-latch a full clock pulse. The strong bench runs a -20 dBm tone at 2.44 GHz for 40 ns on the
-code whose gain peak lies nearest 2.44 GHz, with the detector and comparator off. Its oxide
-figure is set by an off bank switch (drain to source), and its junction figure by M2's drain,
-which is out, against its bulk at vss. Both rows stand in signoff/pending until the off bank
-drains rest near vdd/2 and M2 sits in an isolated p-well, since both miss at tt and
-fast_cold. The bench takes 51 to 69 CPU seconds a corner, and that calibrate run took 2,327
-CPU seconds with other simulations sharing the machine. With the clock gate and the detector's
-and comparator's split fingers in, `signoff sim signoff/trivane.toml threshold --corner
-fast_cold --samples 20` reads 0.027 to 0.069 dB (mean 0.047) for the row
-comparator_threshold_hot_low_supply.
+The chosen-code row gives the CI run's code with the .ac best in brackets, then the previous
+release's in square brackets. At tt the held code is now one below the best on a flat top,
+0.037 dB down, because the designed threshold keeps the held code on a near tie. The model's
+agreement is judged at nominal only, since each sample of the model bench is a different die
+in each of its block decks. The threshold row at fast_cold with 85 C and 1.08 V
+(comparator_threshold_hot_low_supply) reads 0.027 to 0.069 dB (mean 0.046). With M2's well
+junctions in, NF rose by 0.05 to 0.10 dB and gain fell by 0.07 to 0.19 dB, and the largest
+delta moved from 0.9716 to 0.9740. The worst strong-signal figure is now a bank driver's pmos
+(gate2 against vdd at fast_cold), with the off switches lower. The largest input that a
+wake-up tolerates is -20 dBm, because every sweep runs in high gain.
+
+### CPU
+
+CI's total was 245.9 CPU minutes (trivane/cpu.py's table of the same run is doc/ci_cpu.rst),
+over the 200 CPU minute budget that lets a 2-core machine finish within 120 minutes. calibrate
+took 1,571 to 1,641 CPU s a corner (1,724 to 1,775 s wall, four corners side by side), the
+model bench 84 runs of 55 to 95 CPU s, and the threshold bench 20 samples of 45 to 58 CPU s.
+This machine runs the same decks about twice as slowly as the one that measured the previous
+release's 114 CPU minutes: calibrate at tt with two other simulations beside it took 1,256 CPU s
+for the previous release and 1,340 CPU s for this one, against the 657 s quoted for the
+previous release on a quiet machine. Both are about twice the 10 CPU minute aim. The benches
+added in this release (compression, bank level, isolbox, gate resistance and their faults)
+cost 5.4 CPU minutes of the total, and calibrate costs about 7 % more than before. The
+threshold staircase, about 25 of the 46 CPU s that each model sample spends on its threshold
+decks, is the largest single cost left to cut.
+
+doc/crossings.rst holds the crossings of supply, temperature and passives, made by `make
+crossings` outside CI on an earlier release.
 
 ## Getting started
 
@@ -149,7 +147,7 @@ wire resistance for doc/resistance.rst.
 | sample_comparator | circuits/sample_comparator.spice | auto-zeroed preamplifier with series sampling capacitor, StrongARM latch, SR latch; a wake latch keeps it zeroed from cmp_en rising to the end of the forced sample; a clock gate stops the latch clock while cmp_en is low |
 | coil | circuits/coil.spice | lumped L with series R for Q = 10 at 2.44 GHz (Lg 9.5 nH, Ls 0.6 nH, Ld 3.3 nH) |
 | trivane_rf | circuits/trivane_rf.spice | the five blocks, three coils and Rq |
-| tune_ctrl | rtl/tune_ctrl.sv, flow/ | sweep controller in SystemVerilog, run in ngspice through d_cosim; 151 cells on ihp-sg13g2 through the stock OpenROAD flow |
+| tune_ctrl | rtl/tune_ctrl.sv, flow/ | sweep controller in SystemVerilog, run in ngspice through d_cosim; 154 cells on ihp-sg13g2 through the stock OpenROAD flow |
 
 M1 and M2 use the kit's RF model (rfmode=1), which adds about 40 ohm of gate resistance to
 each instance whatever its fingers, so each transistor is six cells in parallel. Magic writes a
