@@ -155,7 +155,7 @@ drawn RF transistor finger by finger, which would count that resistance once a f
 layout` also writes our own extracted netlist of lna_core (build/rf/lna_core.spice):
 layout/merge.py puts Magic's fingers back into the cells that layout/lna_core.py declares, with
 all of Magic's wiring capacitance kept. Every configuration names it as lna_core's `extracted`
-netlist, and signoff checks it against the schematic and Magic's capacitance. The helper
+netlist, and signoff checks it against the schematic and Magic's capacitance. The
 configuration layout/extract.toml gives Magic's own extraction for the merge.
 
 M2's isolated p-well is a pair of junctions that Magic writes no device for, and signoff 1.6c
