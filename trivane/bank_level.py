@@ -4,6 +4,7 @@ import resource
 import time
 from pathlib import Path
 
+from .calibrate import CLOCK_FIRST_EDGE, CLOCK_PERIOD, T_ENABLE_EDGE
 from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
                       run_bench, start)
 from .probes import net_probe
@@ -12,9 +13,6 @@ CODES = 16
 HELD_CODE = 15
 BEST_CODE = 7
 EDGE_S = 100e-12
-T_ENABLE = 20e-9
-CLOCK_FIRST_EDGE = 25e-9
-CLOCK_PERIOD = 50e-9
 RUN_S = 1.9e-6
 LEVEL_RATIO = 5 / 9
 
@@ -81,7 +79,7 @@ def write_pins(run_folder, vdd, level_node):
     for bit in range(4):
         points = " ".join(f"{time_s:.4g} {volts:.4g}" for time_s, volts in bit_pwl(schedule, bit, vdd))
         lines.append(f"vb{bit} b{bit} 0 pwl({points})")
-    enable = f"0 0 {T_ENABLE:.4g} 0 {T_ENABLE + EDGE_S:.4g} {vdd:.4g}"
+    enable = f"0 0 {T_ENABLE_EDGE:.4g} 0 {T_ENABLE_EDGE + EDGE_S:.4g} {vdd:.4g}"
     lines.append(f"ven en 0 pwl({enable})")
     on, off = cycle_time(2), cycle_time(36)
     strobe = f"0 0 {on:.4g} 0 {on + EDGE_S:.4g} {vdd:.4g} {off:.4g} {vdd:.4g} {off + EDGE_S:.4g} 0"
