@@ -10,24 +10,28 @@
 * the detector's own follower, hold node, sink and two-section RC filter, with
 * the same output impedance and settling as in the whole circuit.
 .param xlevel=0 gain=0.85 enable_start=0
-.param win_db=0.4 first_db=-0.05 step_db=0.02
+.param win_db=0.4
 .csparam tone_level={det_target}
+
+* Steps in dB of the tone above the held level, 0.005 dB apart up to 0.04 dB, so the
+* bracket's losing edge can be judged against 0.02 dB. Measured against the held level,
+* the steps read 0.003 to 0.02 dB above these, depending on the corner.
 .param level0={vdd+xlevel}
 .param level1={vdd+xlevel+win_db*dv_per_db/gain}
-.param level2={vdd+xlevel+(win_db+first_db+0*step_db)*dv_per_db/gain}
-.param level3={vdd+xlevel+(win_db+first_db+1*step_db)*dv_per_db/gain}
-.param level4={vdd+xlevel+(win_db+first_db+2*step_db)*dv_per_db/gain}
-.param level5={vdd+xlevel+(win_db+first_db+3*step_db)*dv_per_db/gain}
-.param level6={vdd+xlevel+(win_db+first_db+4*step_db)*dv_per_db/gain}
-.param level7={vdd+xlevel+(win_db+first_db+5*step_db)*dv_per_db/gain}
-.param level8={vdd+xlevel+(win_db+first_db+6*step_db)*dv_per_db/gain}
-.param level9={vdd+xlevel+(win_db+first_db+7*step_db)*dv_per_db/gain}
-.param level10={vdd+xlevel+(win_db+first_db+8*step_db)*dv_per_db/gain}
-.param level11={vdd+xlevel+(win_db+first_db+9*step_db)*dv_per_db/gain}
-.param level12={vdd+xlevel+(win_db+first_db+10*step_db)*dv_per_db/gain}
-.param level13={vdd+xlevel+(win_db+first_db+11*step_db)*dv_per_db/gain}
-.param level14={vdd+xlevel+(win_db+first_db+12*step_db)*dv_per_db/gain}
-.param level15={vdd+xlevel+(win_db+first_db+13*step_db)*dv_per_db/gain}
+.param level2={vdd+xlevel+(win_db+0)*dv_per_db/gain}
+.param level3={vdd+xlevel+(win_db+0.005)*dv_per_db/gain}
+.param level4={vdd+xlevel+(win_db+0.01)*dv_per_db/gain}
+.param level5={vdd+xlevel+(win_db+0.015)*dv_per_db/gain}
+.param level6={vdd+xlevel+(win_db+0.02)*dv_per_db/gain}
+.param level7={vdd+xlevel+(win_db+0.025)*dv_per_db/gain}
+.param level8={vdd+xlevel+(win_db+0.03)*dv_per_db/gain}
+.param level9={vdd+xlevel+(win_db+0.035)*dv_per_db/gain}
+.param level10={vdd+xlevel+(win_db+0.04)*dv_per_db/gain}
+.param level11={vdd+xlevel+(win_db+0.05)*dv_per_db/gain}
+.param level12={vdd+xlevel+(win_db+0.065)*dv_per_db/gain}
+.param level13={vdd+xlevel+(win_db+0.08)*dv_per_db/gain}
+.param level14={vdd+xlevel+(win_db+0.1)*dv_per_db/gain}
+.param level15={vdd+xlevel+(win_db+0.125)*dv_per_db/gain}
 
 * supply and the blocks' own bias
 vdd vdd 0 {vdd}
@@ -45,7 +49,7 @@ vcomparator_enable cmp_en 0 pwl(0 {enable_start} 125.5n {enable_start} 125.6n {v
 vforce force 0 pwl(0 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
 varm arm 0 pulse(0 {vdd} 325n 100p 100p 49.9n 100n 15)
 
-* code 0 at its level, code 1 a clear win, then a rising staircase from first_db
+* code 0 at its level, code 1 a clear win, then the rising staircase
 vin in 0 pwl(0 {level0} 299.5n {level0} 300.5n {level1}
 + 399.5n {level1} 400.5n {level2}
 + 499.5n {level2} 500.5n {level3}
@@ -101,7 +105,8 @@ alterparam enable_start=0
 reset
 let stop_level = 0.8*v(vdd)
 stop when v(watch) > $&stop_level
-tran 20p 1.77u 0 100p
+* A 1 ns ceiling moves each step by under 1 uV from 100 ps and takes a third of the time.
+tran 20p 1.77u 0 1n
 let last = length(time) - 1
 let t_end = time[last]
 let t_end_ns = 1e9*t_end

@@ -21,7 +21,8 @@ xload det 0 cap_cmim w=18u l=18u
 .control
 set num_threads=1
 save v(det)
-tran 8p 130n 0 8p
+* 16 ps gives the slope of an 8 ps run within 0.1 % in half the time
+tran 16p 130n 0 16p
 
 * Each level is the mean over its last 10 ns. The drift between the two
 * 10 ns windows before it shows that det has settled.

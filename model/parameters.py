@@ -13,57 +13,91 @@ CODES = 16
 # Ld is not simulated: its L and Q are design values, as in trivane_rf and the coil model.
 LD_L = 3.3e-9
 LD_Q = 10.0
+# its series loss is set for that Q at 2.44 GHz and stays the same across the band
+LD_Q_HZ = 2.44e9
 
 # source EMF of the -30 dBm tone; gains are to half of it
 TONE_EMF_V = 0.02
 
-BLOCKS = {
-    "core": ("model_core.log", "core_complete", ("a_in", "gm", "g_out", "c_out")),
-    "bank": ("model_bank.log", "bank_complete",
-             tuple(f"c_code{code}" for code in range(CODES)) + tuple(f"q_code{code}" for code in range(CODES))),
-    "detector": ("model_detector.log", "detector_complete", ("g_det_on", "c_det_on", "g_det_off", "c_det_off")),
-    "load": ("model_load.log", "load_complete", ("g_rq", "c_rq", "g_mixer", "c_mixer")),
-    "noise": ("model_noise.log", "noise_complete", ("c_sample", "det_noise_v")),
-}
+# Block figures and the whole-circuit gains come from one run of benches/model_die.sp at the
+# band edges and the tone, f0, f1 and f2 in its printed names.
+FREQUENCIES_HZ = (2.402e9, 2.44e9, 2.48e9)
+TONE_INDEX = 1
+DIE = ("model_die.log", "die_complete")
+GAIN_NAMES = ("a_in", "gm", "g_out", "c_out") + tuple(f"c_code{code}" for code in range(CODES)) \
+    + tuple(f"q_code{code}" for code in range(CODES)) \
+    + ("g_det_on", "c_det_on", "g_det_off", "c_det_off", "g_rq", "c_rq", "g_mixer", "c_mixer")
+
+NOISE = ("model_noise.log", "noise_complete", ("c_sample", "det_noise_v"))
 
 POSITIVE = ("a_in", "gm", "c_sample", "det_noise_v") + tuple(f"c_code{code}" for code in range(CODES)) \
     + tuple(f"q_code{code}" for code in range(CODES))
 
 
-def read_block(path, complete, names):
-    """The named figures of one block run's log, which must have run to its end."""
+def checked(path, figures, printed, name):
+    if printed not in figures:
+        raise SimulationError(f"{path}: no figure {printed} was printed")
+    value = figures[printed]
+    if not math.isfinite(value):
+        raise SimulationError(f"{path}: {printed} = {value} is not finite")
+    if name in POSITIVE and not value > 0:
+        raise SimulationError(f"{path}: {printed} = {value} must be positive")
+    return value
+
+
+def read_log(path, complete):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: no such log")
     figures = parse_log(path.read_text(errors="replace"), path)
     if figures.get(complete) != 1:
         raise SimulationError(f"{path}: the run did not reach its end ({complete})")
-    values = {}
-    for name in names:
-        if name not in figures:
-            raise SimulationError(f"{path}: no figure {name} was printed")
-        value = figures[name]
-        if not math.isfinite(value):
-            raise SimulationError(f"{path}: {name} = {value} is not finite")
-        if name in POSITIVE and not value > 0:
-            raise SimulationError(f"{path}: {name} = {value} must be positive")
-        values[name] = value
-    return values
+    return path, figures
 
 
-def read_blocks(folder):
-    """Every block figure that the gain model and the noise estimate need."""
-    figures = {}
-    for log, complete, names in BLOCKS.values():
-        figures.update(read_block(Path(folder) / log, complete, names))
-    return figures
+def read_block(path, complete, names):
+    """The named figures of one block run's log, which must have run to its end."""
+    path, figures = read_log(path, complete)
+    return {name: checked(path, figures, name, name) for name in names}
 
 
-def gain_parameters(blocks):
-    """Parameters of trivane_gain from the block figures, before the detector's transfer is known."""
-    names = BLOCKS["core"][2] + BLOCKS["bank"][2] + BLOCKS["detector"][2] + BLOCKS["load"][2]
-    parameters = {name: blocks[name] for name in names}
-    parameters.update(tone_hz=TONE_HZ, ld_l=LD_L, ld_q=LD_Q)
+def printed_name(name, index):
+    """c_code3 at f1 is printed c_f1_code3, a_in at f1 a_in_f1."""
+    for prefix in ("c_code", "q_code", "circuit_gain_db_code"):
+        if name.startswith(prefix):
+            return f"{prefix[:-5]}_f{index}_code{name[len(prefix):]}"
+    return f"{name}_f{index}"
+
+
+def read_die(folder):
+    """Block figures and the circuit's gain at every code, one dict and one list per frequency."""
+    path, figures = read_log(Path(folder) / DIE[0], DIE[1])
+    blocks, circuit = [], []
+    for index in range(len(FREQUENCIES_HZ)):
+        blocks.append({name: checked(path, figures, printed_name(name, index), name) for name in GAIN_NAMES})
+        circuit.append([checked(path, figures, printed_name(f"circuit_gain_db_code{code}", index), "gain")
+                        for code in range(CODES)])
+    return blocks, circuit
+
+
+def interpolated(values, frequency_hz):
+    """The quadratic through the three frequencies' values, at frequency_hz."""
+    if len(values) != len(FREQUENCIES_HZ):
+        raise SimulationError("a figure needs one value at each of the three frequencies")
+    total = 0.0
+    for index, (node, value) in enumerate(zip(FREQUENCIES_HZ, values)):
+        weight = 1.0
+        for other_index, other in enumerate(FREQUENCIES_HZ):
+            if other_index != index:
+                weight *= (frequency_hz - other) / (node - other)
+        total += weight * value
+    return total
+
+
+def gain_parameters(blocks, frequency_hz=FREQUENCIES_HZ[TONE_INDEX]):
+    """Parameters of trivane_gain at one frequency, before the detector's transfer is known."""
+    parameters = {name: interpolated([figures[name] for figures in blocks], frequency_hz) for name in GAIN_NAMES}
+    parameters.update(tone_hz=frequency_hz, ld_l=LD_L, ld_q=LD_Q, ld_q_hz=LD_Q_HZ)
     return parameters
 
 
@@ -73,7 +107,8 @@ def tank_gain_db(parameters, code, detector_on=False):
     state = "on" if detector_on else "off"
     c_bank = parameters[f"c_code{code}"]
     g_bank = omega * c_bank / parameters[f"q_code{code}"]
-    ld = complex(omega * parameters["ld_l"] / parameters["ld_q"], omega * parameters["ld_l"])
+    ld = complex(2 * math.pi * parameters["ld_q_hz"] * parameters["ld_l"] / parameters["ld_q"],
+                 omega * parameters["ld_l"])
     admittance = (complex(parameters["g_out"], omega * parameters["c_out"])
                   + complex(g_bank, omega * c_bank)
                   + 1 / ld
@@ -140,7 +175,8 @@ def main(argv):
         print("usage: python3 -m model.parameters RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        parameters = gain_parameters(read_blocks(argv[1]))
+        blocks, _ = read_die(argv[1])
+        parameters = gain_parameters(blocks)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

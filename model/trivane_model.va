@@ -66,6 +66,7 @@ module trivane_gain(b0, b1, b2, b3, det_en, gain, det);
     // Ld, a design value: L with the series loss that gives Q at the tone
     parameter real ld_l = 3.3e-9 from (0:inf);
     parameter real ld_q = 10 from (0:inf);
+    parameter real ld_q_hz = 2.44e9 from (0:inf);
 
     // Rq, mixer load and wiring
     parameter real g_rq = 0.0;
@@ -79,9 +80,9 @@ module trivane_gain(b0, b1, b2, b3, det_en, gain, det);
     parameter real g_det_off = 0.0;
     parameter real c_det_off = 0.0;
 
-    // Detector transfer, linear in dB: det_0 at gain_ref_db, the best code with the detector
-    // on, and slope_db volts for each dB about it, measured over 0.1 dB at that swing. Far from
-    // the peak it only has to keep the codes in order.
+    // Detector transfer, linear in dB: det_0 at the tank swing that gain_ref_db gives, and
+    // slope_db volts for each dB about it, measured over 0.1 dB at that swing. Far from the
+    // peak it only has to keep the codes in order.
     parameter real det_0 = 0.85;
     parameter real slope_db = 0.013 from (0:inf);
     parameter real gain_ref_db = 24.0;
@@ -115,7 +116,7 @@ module trivane_gain(b0, b1, b2, b3, det_en, gain, det);
             + `CODE_SHARE(10) * c_code10 / q_code10 + `CODE_SHARE(11) * c_code11 / q_code11
             + `CODE_SHARE(12) * c_code12 / q_code12 + `CODE_SHARE(13) * c_code13 / q_code13
             + `CODE_SHARE(14) * c_code14 / q_code14 + `CODE_SHARE(15) * c_code15 / q_code15);
-        r_ld = omega * ld_l / ld_q;
+        r_ld = 2 * `M_PI * ld_q_hz * ld_l / ld_q;
         g_ld = r_ld / (r_ld * r_ld + omega * omega * ld_l * ld_l);
         b_ld = -omega * ld_l / (r_ld * r_ld + omega * omega * ld_l * ld_l);
         g_det = detector_on * g_det_on + (1 - detector_on) * g_det_off;

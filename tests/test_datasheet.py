@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 def test_values_by_row_and_corner():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
     assert values["gain"] == {"tt": [24.0], "slow_hot": [23.0], "fast_cold": [25.5]}
-    assert values["comparator_threshold"]["tt"] == [0.04, 0.06]
+    assert values["comparator_threshold_losing_edge"]["tt"] == [0.04, 0.06]
 
 
 def test_results_table_limits_and_unmeasured_rows():

@@ -5,11 +5,11 @@ import numpy as np
 import pytest
 
 from model import parameters as model
-from trivane.model import cal_error_db, code_from_bits, coded_figures, gain_error_db
+from trivane.model import band_error_db, cal_error_db, code_from_bits, coded_figures, gain_error_db
 from trivane.ngspice import SimulationError, parse_log
 
 CASES = Path(__file__).parent / "cases"
-RECORDED = CASES / "model_blocks"
+RECORDED = CASES / "model_die"
 CORE = ("a_in", "gm", "g_out", "c_out")
 
 
@@ -21,7 +21,8 @@ def resonant_tank(a_in=3.0, gm=0.02):
     resonant_c = 1 / (omega ** 2 * model.LD_L * (1 + 1 / model.LD_Q ** 2))
     parameters = {name: 0.0 for name in ("g_out", "c_out", "g_rq", "c_rq", "g_mixer", "c_mixer",
                                          "g_det_on", "c_det_on", "g_det_off", "c_det_off")}
-    parameters.update(tone_hz=model.TONE_HZ, ld_l=model.LD_L, ld_q=model.LD_Q, a_in=a_in, gm=gm,
+    parameters.update(tone_hz=model.TONE_HZ, ld_l=model.LD_L, ld_q=model.LD_Q, ld_q_hz=model.TONE_HZ,
+                      a_in=a_in, gm=gm,
                       g_rq=1 / parallel_r)
     for code in range(model.CODES):
         parameters[f"c_code{code}"] = resonant_c
@@ -55,15 +56,65 @@ def test_detector_state_picks_its_own_admittance():
 
 
 def test_recorded_blocks_match_the_compiled_model():
-    parameters = model.gain_parameters(model.read_blocks(RECORDED))
+    blocks, circuit = model.read_die(RECORDED)
+    parameters = model.gain_parameters(blocks)
+    assert parameters["tone_hz"] == 2.44e9
     sweep = parse_log((RECORDED / "model_sweep.log").read_text())
     compiled = coded_figures(sweep, "model_gain_db_code", "model_sweep.log")
     assert model.model_gains_db(parameters) == pytest.approx(compiled, abs=0.01)
     assert int(np.argmax(compiled)) == 7
+    assert int(np.argmax(circuit[model.TONE_INDEX])) == 7
+
+
+def test_recorded_die_figures_by_frequency():
+    blocks, circuit = model.read_die(RECORDED)
+    assert [figures["gm"] for figures in blocks] == pytest.approx([0.0199421, 0.019949, 0.0199564])
+    assert blocks[0]["a_in"] > blocks[1]["a_in"] > blocks[2]["a_in"]
+    assert blocks[1]["c_code15"] > blocks[1]["c_code0"]
+    assert len(circuit) == 3 and all(len(gains) == 16 for gains in circuit)
+    errors = band_error_db(blocks, circuit)
+    assert all(error < 0.05 for error, _ in errors)
+
+
+def test_crossed_bank_shows_in_the_band_error():
+    blocks, circuit = model.read_die(RECORDED)
+    crossed = [list(gains) for gains in circuit]
+    for gains in crossed:
+        gains[1], gains[8] = gains[8], gains[1]
+    assert max(error for error, _ in band_error_db(blocks, crossed)) > 1.0
+
+
+def test_interpolation_is_exact_for_a_quadratic():
+    def quadratic(frequency):
+        return 2.0 + 3e-9 * (frequency - 2.4e9) - 5e-18 * (frequency - 2.4e9) ** 2
+    values = [quadratic(frequency) for frequency in model.FREQUENCIES_HZ]
+    for frequency in (2.402e9, 2.42e9, 2.44e9, 2.47e9, 2.48e9):
+        assert model.interpolated(values, frequency) == pytest.approx(quadratic(frequency), rel=1e-12)
+    assert model.interpolated([1.0, 2.0, 3.0], 2.44e9) == pytest.approx(2.0)
+    with pytest.raises(SimulationError):
+        model.interpolated([1.0, 2.0], 2.44e9)
+
+
+def test_die_log_must_be_whole(tmp_path):
+    text = (RECORDED / "model_die.log").read_text()
+    cases = {
+        "unfinished": text.replace("die_complete = 1", ""),
+        "garbled": text.replace("gm_f1 = ", "gm_f1 = 0.0l9", 1),
+        "missing": "\n".join(line for line in text.splitlines() if not line.startswith("c_f2_code9 ")),
+        "negative": text.replace("a_in_f0 = ", "a_in_f0 = -", 1),
+    }
+    for name, case in cases.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "model_die.log").write_text(case)
+        with pytest.raises(SimulationError):
+            model.read_die(folder)
+    with pytest.raises(SimulationError):
+        model.read_die(tmp_path)
 
 
 def test_block_log_must_be_whole():
-    assert model.read_block(RECORDED / "model_core.log", "core_complete", CORE)["gm"] == pytest.approx(0.0204205)
+    assert model.read_block(RECORDED / "model_noise.log", *model.NOISE[1:])["c_sample"] > 0
     for name in ("model_core_unfinished.log", "model_core_garbled.log", "model_core_error.log",
                  "model_core_negative_gm.log", "model_core_absent.log"):
         with pytest.raises(SimulationError):

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from trivane.ngspice import SimulationError, parse_log
-from trivane.threshold import settled, slope_mv_per_db, staircase_steps, staircase_threshold_mv
+from trivane.threshold import (settled, slope_mv_per_db, staircase_bracket_mv, staircase_steps,
+                               staircase_threshold_mv)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,6 +33,13 @@ def test_threshold_from_a_recorded_staircase():
     steps = staircase_steps(figures)
     assert len(steps) == 6
     assert staircase_threshold_mv(steps) == pytest.approx((0.5255 + 0.7897) / 2)
+
+
+def test_bracket_edges_in_order():
+    figures = parse_log((CASES / "threshold_staircase.log").read_text())
+    assert staircase_bracket_mv(staircase_steps(figures)) == pytest.approx((0.5255, 0.7897))
+    assert staircase_bracket_mv([(0.0, False), (0.06, False), (0.12, True)]) == pytest.approx((0.06, 0.12))
+    assert staircase_bracket_mv([(0.0, False), (0.06, True), (0.12, True)]) == pytest.approx((0.0, 0.06))
 
 
 def test_first_win_counts_not_later_ones():

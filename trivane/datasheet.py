@@ -193,17 +193,21 @@ def plot_transient(plt, folder, out):
 
 
 def plot_threshold(plt, values, out):
-    fig, axes = figure(plt, "Comparator threshold over 20 samples", "Corner", "Threshold (dB)")
-    samples = values.get("comparator_threshold")
-    if not samples:
-        raise DataError("values.csv has no comparator_threshold row")
-    for index, corner in enumerate(CORNERS):
-        points = samples.get(corner, [])
-        if len(points) < 2:
-            raise DataError(f"values.csv has no samples of comparator_threshold at {corner}")
-        axes.plot(np.full(len(points), index), points, "o", markersize=4, alpha=0.6)
+    fig, axes = figure(plt, "Comparator threshold brackets over 20 samples", "Corner", "Threshold (dB)")
+    for row, marker, label in (("comparator_threshold_losing_edge", "v", "losing edge"),
+                               ("comparator_threshold_winning_edge", "^", "winning edge")):
+        samples = values.get(row)
+        if not samples:
+            raise DataError(f"values.csv has no {row} row")
+        for index, corner in enumerate(CORNERS):
+            points = samples.get(corner, [])
+            if len(points) < 2:
+                raise DataError(f"values.csv has no samples of {row} at {corner}")
+            axes.plot(np.full(len(points), index), points, marker, markersize=4, alpha=0.6,
+                      color="tab:blue" if marker == "v" else "tab:orange", label=label if index == 0 else None)
     axes.axhspan(0.02, 0.15, color="green", alpha=0.08)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.legend(fontsize=8)
     save(fig, out / "threshold.png")
 
 

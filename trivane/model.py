@@ -2,24 +2,19 @@
 
 import os
 import resource
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import parameters as model
-from .ngspice import (SimulationError, environment, finish, need, need_files, parse_log, prepare_run_folder,
-                      print_figures, run_bench, start)
+from . import die, threshold
+from .ngspice import (SimulationError, environment, finish, need, need_files, prepare_run_folder, print_figures,
+                      run_bench, start)
 from .calibrate import code_from_bits
-from .threshold import settled
 
 CODES = 16
-SLOPE_STEP_DB = 0.1
 # the VA model and the parameter script evaluate the same equations
 ARITHMETIC_TOLERANCE_DB = 0.01
-BLOCK_DECKS = ("model_core.sp", "model_bank.sp", "model_detector.sp", "model_load.sp", "model_noise.sp")
-PARALLEL_DECKS = 1
 
 # noise values step halfway between clock edges, so each edge sees a steady, fresh value
 NOISE_PERIOD = 25e-9
@@ -43,6 +38,12 @@ def gain_error_db(model_gains, circuit_gains):
     return float(errors[code]), code
 
 
+def band_error_db(blocks, circuit):
+    """gain_error_db at each of the three frequencies, the model taken at that frequency."""
+    return [gain_error_db(model.model_gains_db(model.gain_parameters(blocks, frequency)), gains)
+            for frequency, gains in zip(model.FREQUENCIES_HZ, circuit)]
+
+
 def cal_error_db(gains, held_code):
     """Best gain of the full sweep less the gain of the held code."""
     if not 0 <= held_code < len(gains):
@@ -56,60 +57,30 @@ def link(target, source):
     target.symlink_to(source)
 
 
-def run_all(decks, folder, parallel):
-    """Run decks, at most `parallel` at once, and return their figures by deck."""
-    waiting = list(decks)
-    running = []
-    figures = {}
-    while waiting or running:
-        while waiting and len(running) < parallel:
-            deck = waiting.pop(0)
-            running.append((deck, start(deck, folder, Path(deck).stem + ".log")))
-        deck, process = running.pop(0)
-        figures[Path(deck).name] = finish(process)
-    return figures
+def simulate(folder, root, run_folder, vdd, temperature, seed):
+    """The one-die run, the threshold decks, the model's sweep and search; returns figures and gains."""
+    benches = root / "benches"
 
+    # blocks and the whole circuit, one netlist
+    (folder / "die_circuit.spice").write_text(
+        "* trivane_rf flattened by trivane/die.py with the model's links\n"
+        + die.open_netlist((root / "circuits/trivane_rf.spice").read_text()))
+    need(finish(start(benches / "model_die.sp", folder, "model_die.log")), "die_complete", "model_die.log")
+    blocks, circuit = model.read_die(folder)
+    noise = finish(start(benches / "model_noise.sp", folder, "model_noise.log"))
+    need(noise, "noise_complete", "model_noise.log")
+    noise_figures = model.read_block(folder / "model_noise.log", *model.NOISE[1:])
 
-def start_threshold(run_folder, root):
-    log = open(run_folder / "threshold_bench.log", "w")
-    process = subprocess.Popen([sys.executable, "-m", "trivane.threshold"], cwd=root,
-                               stdout=log, stderr=subprocess.STDOUT)
-    process.log_file = log
-    return process
+    # this sample's threshold and detector slope at the tone swing of the circuit's best code
+    tone_gains = circuit[model.TONE_INDEX]
+    gain_ref_db = max(tone_gains)
+    stair = threshold.measure(run_folder, benches, model.swing_v(gain_ref_db))
+    slope_db = stair["slope_mv_per_db"] * 1e-3
 
-
-def finish_threshold(process, run_folder):
-    code = process.wait()
-    process.log_file.close()
-    path = run_folder / "threshold_bench.log"
-    text = path.read_text(errors="replace")
-    if code != 0:
-        raise SimulationError(f"the threshold bench exited {code}: {text.strip().splitlines()[-1:] or ''}")
-    return parse_log(text, path)
-
-
-def simulate(folder, benches, run_folder, threshold, vdd, temperature, seed):
-    """Block runs, the model's sweep and search, and the whole circuit; returns figures and the per-code gains."""
-    # block runs and the whole circuit's .ac
-    run_all([benches / deck for deck in BLOCK_DECKS], folder, PARALLEL_DECKS)
-    circuit = start(benches / "model_circuit.sp", folder, "model_circuit.log")
-    blocks = model.read_blocks(folder)
+    # The detector level is det_level_v at the best code's gain with the detector off, and
+    # moves by the slope from there, so the small loading of the detector only offsets it.
     gain = model.gain_parameters(blocks)
-
-    # detector transfer at the swing of the model's own best code, detector on
-    on_gains = model.model_gains_db(gain, detector_on=True)
-    gain_ref_db = max(on_gains)
-    (folder / "model_swing.spice").write_text(
-        f".param tone_peak={model.swing_v(gain_ref_db):.6g} c_sample={blocks['c_sample']:.6g}\n")
-    slope_run = finish(start(benches / "model_slope.sp", folder, "model_slope.log"))
-    det_low = need(slope_run, "det_low_v", "model_slope.log")
-    det_high = need(slope_run, "det_high_v", "model_slope.log")
-    det_0, slope_db = model.detector_transfer(det_low, det_high, SLOPE_STEP_DB)
-    for name in ("drift_low_mv", "drift_high_mv"):
-        drift = need(slope_run, name, "model_slope.log")
-        if not settled(drift, 1e3 * slope_db * SLOPE_STEP_DB):
-            raise SimulationError(f"det has not settled in model_slope.log: {name} = {drift} mV")
-    gain.update(logic_threshold=vdd / 2, det_0=det_0, slope_db=slope_db, gain_ref_db=gain_ref_db)
+    gain.update(logic_threshold=vdd / 2, det_0=stair["det_level_v"], slope_db=slope_db, gain_ref_db=gain_ref_db)
     (folder / "model_gain.spice").write_text(model.model_card("gain_card", "trivane_gain", gain))
 
     # the model's own full sweep, checked against the parameter arithmetic
@@ -121,12 +92,10 @@ def simulate(folder, benches, run_folder, threshold, vdd, temperature, seed):
     if mismatch > ARITHMETIC_TOLERANCE_DB:
         raise SimulationError(f"the compiled model's gain differs from the parameter arithmetic by {mismatch:.4f} dB")
 
-    # this sample's threshold and the comparator with its seeded noise
-    threshold_figures = finish_threshold(threshold, run_folder)
-    threshold_db = need(threshold_figures, "threshold_db", "threshold_bench.log")
-    det_sigma, hold_sigma = model.noise_sigmas(blocks["det_noise_v"], blocks["c_sample"], temperature)
-    comparator = {"logic_threshold": vdd / 2, "logic_high": vdd, "c_hold": blocks["c_sample"],
-                  "threshold_db": threshold_db, "slope_db": slope_db}
+    # the comparator with this sample's threshold and its seeded noise
+    det_sigma, hold_sigma = model.noise_sigmas(noise_figures["det_noise_v"], noise_figures["c_sample"], temperature)
+    comparator = {"logic_threshold": vdd / 2, "logic_high": vdd, "c_hold": noise_figures["c_sample"],
+                  "threshold_db": stair["threshold_db"], "slope_db": slope_db}
     generator = np.random.default_rng(seed)
     (folder / "model_comparator.spice").write_text(
         f"* noise seed {seed}\n"
@@ -140,28 +109,34 @@ def simulate(folder, benches, run_folder, threshold, vdd, temperature, seed):
     held = code_from_bits([need(search, f"held_b{bit}", "model_search.log") for bit in range(4)], vdd)
     t_done = need(search, "t_done", "model_search.log") - need(search, "t_enable", "model_search.log")
 
-    # the transistors at every code
-    circuit_figures = finish(circuit)
-    need(circuit_figures, "circuit_complete", "model_circuit.log")
-    circuit_gains = coded_figures(circuit_figures, "circuit_gain_db_code", "model_circuit.log")
-    error, worst = gain_error_db(model_gains, circuit_gains)
+    # the model against the transistors at the band edges and the tone
+    errors = band_error_db(blocks, circuit)
+    worst = max(range(len(errors)), key=lambda index: errors[index][0])
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {
         "cal_error_db": cal_error_db(model_gains, held),
-        "gain_error_db": error,
-        "threshold_db": threshold_db,
+        "gain_error_db": errors[worst][0],
+        "threshold_db": stair["threshold_db"],
+        "threshold_losing_db": stair["threshold_losing_db"],
+        "threshold_winning_db": stair["threshold_winning_db"],
         "code": held,
         "best_code": int(np.argmax(model_gains)),
-        "gain_error_code": worst,
+        "gain_error_code": errors[worst][1],
+        "gain_error_frequency_ghz": model.FREQUENCIES_HZ[worst] / 1e9,
+    }
+    for index, (error, _) in enumerate(errors):
+        report[f"gain_error_f{index}_db"] = error
+    report.update({
         "cal_time_us": t_done * 1e6,
-        "slope_mv_per_db": slope_db * 1e3,
+        "slope_mv_per_db": stair["slope_mv_per_db"],
         "det_noise_uv": det_sigma * 1e6,
         "hold_noise_uv": hold_sigma * 1e6,
         "decision_noise_db": model.decision_noise_v(det_sigma, hold_sigma) / slope_db,
         "cpu_s": children.ru_utime + children.ru_stime,
-    }
-    return report, model_gains, circuit_gains
+    })
+    band = [model.model_gains_db(model.gain_parameters(blocks, frequency)) for frequency in model.FREQUENCIES_HZ]
+    return report, band, circuit
 
 
 def main():
@@ -171,11 +146,11 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     temperature = float(env["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    benches = root / "benches"
 
-    # The threshold bench owns the run folder's .spiceinit, so the model's
-    # decks run in a folder of their own beside it.
+    # The threshold decks run in the run folder itself and the model's decks in a folder
+    # beside them, each with its own .spiceinit.
     need_files(run_folder, "header.spice", "cells.spice")
+    prepare_run_folder(run_folder, root)
     folder = run_folder / "model_runs"
     folder.mkdir(exist_ok=True)
     prepare_run_folder(folder, root)
@@ -187,16 +162,11 @@ def main():
             raise SimulationError(f"{built} is missing: run '{how}' first")
         link(folder / built.name, built)
 
-    threshold = start_threshold(run_folder, root)
-    try:
-        report, model_gains, circuit_gains = simulate(folder, benches, run_folder, threshold, vdd, temperature, seed)
-    finally:
-        if threshold.poll() is None:
-            threshold.kill()
-    print("code  model_db  circuit_db  error_db")
+    report, model_band, circuit_band = simulate(folder, root, run_folder, vdd, temperature, seed)
+    print("code  " + "  ".join(f"model_{hz / 1e9:.3f}  circuit_{hz / 1e9:.3f}" for hz in model.FREQUENCIES_HZ))
     for code in range(CODES):
-        print(f"{code:4d}  {model_gains[code]:8.3f}  {circuit_gains[code]:10.3f}  "
-              f"{model_gains[code] - circuit_gains[code]:8.3f}")
+        print(f"{code:4d}  " + "  ".join(f"{model_gains[code]:11.3f}  {circuit_gains[code]:13.3f}"
+                                        for model_gains, circuit_gains in zip(model_band, circuit_band)))
     print_figures(report)
     return 0
 

@@ -1,7 +1,8 @@
 """Comparator threshold in dB of the tone, at one corner and mismatch sample.
 
 Three short decks run in turn: the tank swing at the best code (.ac), the detector's slope
-with the tone at that swing, and the staircase through the detector and comparator.
+with the tone at that swing, and the staircase through the detector and comparator. The model
+bench calls measure() with the swing of its own whole-circuit run instead of the first deck.
 """
 
 import resource
@@ -47,8 +48,8 @@ def staircase_steps(figures):
     return steps
 
 
-def staircase_threshold_mv(steps):
-    """Midpoint of the last step that lost and the first that won."""
+def staircase_bracket_mv(steps):
+    """Last step that lost and first step that won, before any later win."""
     for index in range(1, len(steps)):
         if steps[index][0] <= steps[index - 1][0]:
             raise SimulationError("the staircase steps do not rise")
@@ -56,25 +57,18 @@ def staircase_threshold_mv(steps):
         if better:
             if index == 0:
                 raise SimulationError(f"the first step ({step_mv:.3f} mV) already won: the threshold is below the staircase")
-            return 0.5 * (steps[index - 1][0] + step_mv)
+            return steps[index - 1][0], step_mv
     raise SimulationError(f"no step up to {steps[-1][0]:.3f} mV won: the threshold is above the staircase")
 
 
-def main():
-    env = environment("SIGNOFF_DIR")
-    root = Path.cwd()
-    run_folder = Path(env["SIGNOFF_DIR"])
-    benches = root / "benches"
-    prepare_run_folder(run_folder, root)
-    need_files(run_folder, "header.spice", "cells.spice")
+def staircase_threshold_mv(steps):
+    """Midpoint of the bracket."""
+    losing, winning = staircase_bracket_mv(steps)
+    return 0.5 * (losing + winning)
 
-    # tank swing at the best code
-    level = finish(start(benches / "threshold_level.sp", run_folder, "threshold_level.log"))
-    tone_peak = need(level, "tone_peak_v", "threshold_level.log")
-    best_code = need(level, "best_code", "threshold_level.log")
-    if not 0 <= best_code <= 15 or not tone_peak > 0:
-        raise SimulationError(f"no best code in threshold_level.log (code {best_code}, swing {tone_peak} V)")
 
+def measure(run_folder, benches, tone_peak):
+    """Detector slope and the staircase at this tank swing; figures in mV and dB of the tone."""
     # detector slope at that swing
     (run_folder / "threshold_tone.spice").write_text(f".param tone_peak={tone_peak:.6g}\n")
     tone = finish(start(benches / "threshold_tone.sp", run_folder, "threshold_tone.log"))
@@ -98,18 +92,38 @@ def main():
     level_error = need(stair, "det_level_error_mv", "threshold.log")
     if abs(level_error) > LEVEL_TOLERANCE_MV:
         raise SimulationError(f"threshold.log: det starts {level_error:.3f} mV off the tone's level")
-    threshold_mv = staircase_threshold_mv(staircase_steps(stair))
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report = {
-        "best_code": best_code,
+    losing_mv, winning_mv = staircase_bracket_mv(staircase_steps(stair))
+    threshold_mv = 0.5 * (losing_mv + winning_mv)
+    return {
         "tone_peak_mv": 1e3 * tone_peak,
         "det_level_v": det_low,
         "slope_mv_per_db": slope,
         "threshold_mv": threshold_mv,
         "threshold_db": threshold_mv / slope,
-        "cpu_s": children.ru_utime + children.ru_stime,
+        "threshold_losing_db": losing_mv / slope,
+        "threshold_winning_db": winning_mv / slope,
     }
+
+
+def main():
+    env = environment("SIGNOFF_DIR")
+    root = Path.cwd()
+    run_folder = Path(env["SIGNOFF_DIR"])
+    benches = root / "benches"
+    prepare_run_folder(run_folder, root)
+    need_files(run_folder, "header.spice", "cells.spice")
+
+    # tank swing at the best code
+    level = finish(start(benches / "threshold_level.sp", run_folder, "threshold_level.log"))
+    tone_peak = need(level, "tone_peak_v", "threshold_level.log")
+    best_code = need(level, "best_code", "threshold_level.log")
+    if not 0 <= best_code <= 15 or not tone_peak > 0:
+        raise SimulationError(f"no best code in threshold_level.log (code {best_code}, swing {tone_peak} V)")
+
+    report = {"best_code": best_code}
+    report.update(measure(run_folder, benches, tone_peak))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["cpu_s"] = children.ru_utime + children.ru_stime
     print_figures(report)
     return 0
 

@@ -1,46 +1,0 @@
-* Trivane model parameters: env_detector transfer at the tank swing of the best code
-.include header.spice
-.include cells.spice
-.include model_swing.spice
-.option method=trap klu
-
-* supply, reference and the detector's own bias
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-ven en 0 {vdd}
-xbias iref en en vbias nbias vdd 0 lna_bias
-
-* tank swing, raised by 0.1 dB at 80 ns
-vamp amp 0 pwl(0 {tone_peak} 80n {tone_peak} 80.1n {tone_peak*1.0115795})
-bin in 0 v={vdd}+v(amp)*sin(2*pi*2.44e9*time)
-
-* The load is the comparator's sampling capacitance from its own run.
-xdet in det en nbias vdd 0 env_detector
-cload det 0 {c_sample}
-
-.control
-set num_threads=1
-save v(det)
-* 16 ps moves the levels by about 5 uV from 8 ps and halves the run
-tran 16p 130n 0 16p
-
-* each level is the mean over its last 10 ns, and the drift from the 10 ns before shows it has settled
-let unset = -1
-let low = unset
-let low_early = unset
-let high = unset
-let high_early = unset
-meas tran low avg v(det) from=70n to=80n
-meas tran low_early avg v(det) from=60n to=70n
-meas tran high avg v(det) from=120n to=130n
-meas tran high_early avg v(det) from=110n to=120n
-if low > 0 & low_early > 0 & high > 0 & high_early > 0
-  let drift_low_mv = 1000*(low - low_early)
-  let drift_high_mv = 1000*(high - high_early)
-  echo "det_low_v = $&low"
-  echo "det_high_v = $&high"
-  echo "drift_low_mv = $&drift_low_mv"
-  echo "drift_high_mv = $&drift_high_mv"
-end
-.endc
-.end
