@@ -5,9 +5,9 @@
 .include die_circuit.spice
 .option klu noopiter
 
-* die_circuit.spice is trivane_rf flattened by trivane/die.py, with each opened pin on a
-* link to its node and a probe to one of the sources below. Every figure here comes from
-* this one netlist, so the blocks and the whole circuit share one mismatch draw.
+* die_circuit.spice is trivane_rf flattened by trivane/die.py with a 0 V meter in every block
+* pin on out. Each run below gives the whole circuit's gain and the current into each block at
+* the same time, so the blocks' figures and the check come from one netlist and one draw.
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -32,31 +32,16 @@ vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 
-* probes, open until a block is measured
-vprobe_xcore_out probe_xcore_out 0 dc {vdd} ac 0
-vprobe_xbank_out probe_xbank_out 0 dc {vdd} ac 0
-vprobe_xbank_b0 probe_xbank_b0 0 0
-vprobe_xbank_b1 probe_xbank_b1 0 0
-vprobe_xbank_b2 probe_xbank_b2 0 0
-vprobe_xbank_b3 probe_xbank_b3 0 0
-vprobe_xdet_in probe_xdet_in 0 dc {vdd} ac 0
-vprobe_xrq_out probe_xrq_out 0 dc {vdd} ac 0
-vprobe_xld_out probe_xld_out 0 dc {vdd} ac 0
-rprobe_out out probe_out 1e15
-vprobe_out probe_out 0 dc {vdd} ac 0
-
 .csparam vdd_level={vdd}
-.csparam closed=1e-3
-.csparam opened=1e15
 
 .control
 set num_threads=1
-save v(out) v(gate) i(vprobe_xcore_out) i(vprobe_xbank_out) i(vprobe_xdet_in) i(vprobe_xrq_out) i(vprobe_out)
+save v(out) v(gate) i(vmeter_xcore_out) i(vmeter_xbank_out) i(vmeter_xdet_in) i(vmeter_xrq_out) i(vmeter_xld_out)
 
-* Each ac runs 2.402 to 2.480 GHz in 2 MHz steps, so points 0, 19 and 39 are 2.402,
-* 2.44 and 2.480 GHz (f0, f1 and f2 in the printed names).
-
-* whole circuit at every code
+* Each ac runs 2.402 to 2.480 GHz in 2 MHz steps, so points 0, 9, 19, 29 and 39 are 2402,
+* 2420, 2440, 2460 and 2480 MHz, the frequency in each printed name. The blocks are read at
+* the band edges and the tone, and the circuit's gain at the two midpoints too. The meters read the current from out
+* into each block, and what they leave of the core's current flows into the mixer and wiring.
 let code = 0
 while code < 16
   let bit0 = vdd_level * (code % 2)
@@ -68,193 +53,133 @@ while code < 16
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   ac lin 40 2.402g 2.48g
-  let gain = db(mag(v(out))/0.5)
-  let value = gain[0]
-  echo "circuit_gain_db_f0_code$&code = $&value"
-  let value = gain[19]
-  echo "circuit_gain_db_f1_code$&code = $&value"
-  let value = gain[39]
-  echo "circuit_gain_db_f2_code$&code = $&value"
-  destroy
-  let code = code + 1
-end
-
-* core: drain held at vdd for its short-circuit current, then driven for its admittance
-alter rlink_xcore_out = $&opened
-alter rprobe_xcore_out = $&closed
-ac lin 40 2.402g 2.48g
-let a_in = mag(v(gate))/0.5
-let gm = mag(i(vprobe_xcore_out))/mag(v(gate))
-let omega = 2*pi*real(frequency)
-let value = a_in[0]
-echo "a_in_f0 = $&value"
-let value = gm[0]
-echo "gm_f0 = $&value"
-let value = a_in[19]
-echo "a_in_f1 = $&value"
-let value = gm[19]
-echo "gm_f1 = $&value"
-let value = a_in[39]
-echo "a_in_f2 = $&value"
-let value = gm[39]
-echo "gm_f2 = $&value"
-destroy
-alter vrf acmag = 0
-alter vprobe_xcore_out acmag = 1
-ac lin 40 2.402g 2.48g
-let y = -i(vprobe_xcore_out)
-let omega = 2*pi*real(frequency)
-let value = real(y[0])
-echo "g_out_f0 = $&value"
-let value = imag(y[0])/omega[0]
-echo "c_out_f0 = $&value"
-let value = real(y[19])
-echo "g_out_f1 = $&value"
-let value = imag(y[19])/omega[19]
-echo "c_out_f1 = $&value"
-let value = real(y[39])
-echo "g_out_f2 = $&value"
-let value = imag(y[39])/omega[39]
-echo "c_out_f2 = $&value"
-destroy
-alter vprobe_xcore_out acmag = 0
-alter rprobe_xcore_out = $&opened
-alter rlink_xcore_out = $&closed
-
-* bank alone, its pins driven straight from the code
-alter rlink_xbank_out = $&opened
-alter rprobe_xbank_out = $&closed
-alter vprobe_xbank_out acmag = 1
-alter rlink_xbank_b0 = $&opened
-alter rlink_xbank_b1 = $&opened
-alter rlink_xbank_b2 = $&opened
-alter rlink_xbank_b3 = $&opened
-alter rprobe_xbank_b0 = $&closed
-alter rprobe_xbank_b1 = $&closed
-alter rprobe_xbank_b2 = $&closed
-alter rprobe_xbank_b3 = $&closed
-let code = 0
-while code < 16
-  let bit0 = vdd_level * (code % 2)
-  let bit1 = vdd_level * (floor(code / 2) % 2)
-  let bit2 = vdd_level * (floor(code / 4) % 2)
-  let bit3 = vdd_level * (floor(code / 8) % 2)
-  alter vprobe_xbank_b0 dc = $&bit0
-  alter vprobe_xbank_b1 dc = $&bit1
-  alter vprobe_xbank_b2 dc = $&bit2
-  alter vprobe_xbank_b3 dc = $&bit3
-  ac lin 40 2.402g 2.48g
-  let y = -i(vprobe_xbank_out)
   let omega = 2*pi*real(frequency)
-  let value = imag(y[0])/omega[0]
-  echo "c_f0_code$&code = $&value"
-  let value = imag(y[0])/real(y[0])
-  echo "q_f0_code$&code = $&value"
-  let value = imag(y[19])/omega[19]
-  echo "c_f1_code$&code = $&value"
-  let value = imag(y[19])/real(y[19])
-  echo "q_f1_code$&code = $&value"
-  let value = imag(y[39])/omega[39]
-  echo "c_f2_code$&code = $&value"
-  let value = imag(y[39])/real(y[39])
-  echo "q_f2_code$&code = $&value"
+  let vout = v(out)
+  let vgate = v(gate)
+  let gain = db(mag(vout)/0.5)
+  let icore = -i(vmeter_xcore_out)
+  let ybank = i(vmeter_xbank_out)/vout
+  let ydet = i(vmeter_xdet_in)/vout
+  let yrq = i(vmeter_xrq_out)/vout
+  let yrest = (icore - i(vmeter_xbank_out) - i(vmeter_xdet_in) - i(vmeter_xrq_out) - i(vmeter_xld_out))/vout
+  let value = gain[0]
+  echo "circuit_gain_db_2402_code$&code = $&value"
+  let value = real(vout[0])
+  echo "out_re_2402_code$&code = $&value"
+  let value = imag(vout[0])
+  echo "out_im_2402_code$&code = $&value"
+  let value = real(vgate[0])
+  echo "gate_re_2402_code$&code = $&value"
+  let value = imag(vgate[0])
+  echo "gate_im_2402_code$&code = $&value"
+  let value = real(icore[0])
+  echo "core_re_2402_code$&code = $&value"
+  let value = imag(icore[0])
+  echo "core_im_2402_code$&code = $&value"
+  let value = imag(ybank[0])/omega[0]
+  echo "c_2402_code$&code = $&value"
+  let value = imag(ybank[0])/real(ybank[0])
+  echo "q_2402_code$&code = $&value"
+  let value = real(ydet[0])
+  echo "g_det_off_2402_code$&code = $&value"
+  let value = imag(ydet[0])/omega[0]
+  echo "c_det_off_2402_code$&code = $&value"
+  let value = real(yrq[0])
+  echo "g_rq_2402_code$&code = $&value"
+  let value = imag(yrq[0])/omega[0]
+  echo "c_rq_2402_code$&code = $&value"
+  let value = real(yrest[0])
+  echo "g_mixer_2402_code$&code = $&value"
+  let value = imag(yrest[0])/omega[0]
+  echo "c_mixer_2402_code$&code = $&value"
+  let value = gain[19]
+  echo "circuit_gain_db_2440_code$&code = $&value"
+  let value = real(vout[19])
+  echo "out_re_2440_code$&code = $&value"
+  let value = imag(vout[19])
+  echo "out_im_2440_code$&code = $&value"
+  let value = real(vgate[19])
+  echo "gate_re_2440_code$&code = $&value"
+  let value = imag(vgate[19])
+  echo "gate_im_2440_code$&code = $&value"
+  let value = real(icore[19])
+  echo "core_re_2440_code$&code = $&value"
+  let value = imag(icore[19])
+  echo "core_im_2440_code$&code = $&value"
+  let value = imag(ybank[19])/omega[19]
+  echo "c_2440_code$&code = $&value"
+  let value = imag(ybank[19])/real(ybank[19])
+  echo "q_2440_code$&code = $&value"
+  let value = real(ydet[19])
+  echo "g_det_off_2440_code$&code = $&value"
+  let value = imag(ydet[19])/omega[19]
+  echo "c_det_off_2440_code$&code = $&value"
+  let value = real(yrq[19])
+  echo "g_rq_2440_code$&code = $&value"
+  let value = imag(yrq[19])/omega[19]
+  echo "c_rq_2440_code$&code = $&value"
+  let value = real(yrest[19])
+  echo "g_mixer_2440_code$&code = $&value"
+  let value = imag(yrest[19])/omega[19]
+  echo "c_mixer_2440_code$&code = $&value"
+  let value = gain[39]
+  echo "circuit_gain_db_2480_code$&code = $&value"
+  let value = gain[9]
+  echo "circuit_gain_db_2420_code$&code = $&value"
+  let value = gain[29]
+  echo "circuit_gain_db_2460_code$&code = $&value"
+  let value = real(vout[39])
+  echo "out_re_2480_code$&code = $&value"
+  let value = imag(vout[39])
+  echo "out_im_2480_code$&code = $&value"
+  let value = real(vgate[39])
+  echo "gate_re_2480_code$&code = $&value"
+  let value = imag(vgate[39])
+  echo "gate_im_2480_code$&code = $&value"
+  let value = real(icore[39])
+  echo "core_re_2480_code$&code = $&value"
+  let value = imag(icore[39])
+  echo "core_im_2480_code$&code = $&value"
+  let value = imag(ybank[39])/omega[39]
+  echo "c_2480_code$&code = $&value"
+  let value = imag(ybank[39])/real(ybank[39])
+  echo "q_2480_code$&code = $&value"
+  let value = real(ydet[39])
+  echo "g_det_off_2480_code$&code = $&value"
+  let value = imag(ydet[39])/omega[39]
+  echo "c_det_off_2480_code$&code = $&value"
+  let value = real(yrq[39])
+  echo "g_rq_2480_code$&code = $&value"
+  let value = imag(yrq[39])/omega[39]
+  echo "c_rq_2480_code$&code = $&value"
+  let value = real(yrest[39])
+  echo "g_mixer_2480_code$&code = $&value"
+  let value = imag(yrest[39])/omega[39]
+  echo "c_mixer_2480_code$&code = $&value"
   destroy
   let code = code + 1
 end
-alter vprobe_xbank_out acmag = 0
-alter rprobe_xbank_out = $&opened
-alter rlink_xbank_out = $&closed
-alter rprobe_xbank_b0 = $&opened
-alter rprobe_xbank_b1 = $&opened
-alter rprobe_xbank_b2 = $&opened
-alter rprobe_xbank_b3 = $&opened
-alter rlink_xbank_b0 = $&closed
-alter rlink_xbank_b1 = $&closed
-alter rlink_xbank_b2 = $&closed
-alter rlink_xbank_b3 = $&closed
 
-* detector input, on with the comparator sampling, then off
+* detector on, with the comparator sampling
 * Force is high so the comparator's operating point does not rest on its wake latch.
-alter vrf acmag = 0
-alter rlink_xdet_in = $&opened
-alter rprobe_xdet_in = $&closed
-alter vprobe_xdet_in acmag = 1
 alter vdet_en dc = $&vdd_level
 alter vcmp_en dc = $&vdd_level
 alter vforce dc = $&vdd_level
 ac lin 40 2.402g 2.48g
-let y = -i(vprobe_xdet_in)
 let omega = 2*pi*real(frequency)
-let value = real(y[0])
-echo "g_det_on_f0 = $&value"
-let value = imag(y[0])/omega[0]
-echo "c_det_on_f0 = $&value"
-let value = real(y[19])
-echo "g_det_on_f1 = $&value"
-let value = imag(y[19])/omega[19]
-echo "c_det_on_f1 = $&value"
-let value = real(y[39])
-echo "g_det_on_f2 = $&value"
-let value = imag(y[39])/omega[39]
-echo "c_det_on_f2 = $&value"
-destroy
-alter vdet_en dc = 0
-alter vcmp_en dc = 0
-alter vforce dc = 0
-ac lin 40 2.402g 2.48g
-let y = -i(vprobe_xdet_in)
-let omega = 2*pi*real(frequency)
-let value = real(y[0])
-echo "g_det_off_f0 = $&value"
-let value = imag(y[0])/omega[0]
-echo "c_det_off_f0 = $&value"
-let value = real(y[19])
-echo "g_det_off_f1 = $&value"
-let value = imag(y[19])/omega[19]
-echo "c_det_off_f1 = $&value"
-let value = real(y[39])
-echo "g_det_off_f2 = $&value"
-let value = imag(y[39])/omega[39]
-echo "c_det_off_f2 = $&value"
-destroy
-
-* Rq alone, then what stays on out (mixer and wiring) with every block and Ld open
-alter rlink_xrq_out = $&opened
-alter rprobe_xrq_out = $&closed
-alter vprobe_xrq_out acmag = 1
-alter rlink_xcore_out = $&opened
-alter rlink_xbank_out = $&opened
-alter rlink_xld_out = $&opened
-alter rprobe_out = $&closed
-alter vprobe_out acmag = 1
-ac lin 40 2.402g 2.48g
-let y_rq = -i(vprobe_xrq_out)
-let y_mixer = -i(vprobe_out)
-let omega = 2*pi*real(frequency)
-let value = real(y_rq[0])
-echo "g_rq_f0 = $&value"
-let value = imag(y_rq[0])/omega[0]
-echo "c_rq_f0 = $&value"
-let value = real(y_mixer[0])
-echo "g_mixer_f0 = $&value"
-let value = imag(y_mixer[0])/omega[0]
-echo "c_mixer_f0 = $&value"
-let value = real(y_rq[19])
-echo "g_rq_f1 = $&value"
-let value = imag(y_rq[19])/omega[19]
-echo "c_rq_f1 = $&value"
-let value = real(y_mixer[19])
-echo "g_mixer_f1 = $&value"
-let value = imag(y_mixer[19])/omega[19]
-echo "c_mixer_f1 = $&value"
-let value = real(y_rq[39])
-echo "g_rq_f2 = $&value"
-let value = imag(y_rq[39])/omega[39]
-echo "c_rq_f2 = $&value"
-let value = real(y_mixer[39])
-echo "g_mixer_f2 = $&value"
-let value = imag(y_mixer[39])/omega[39]
-echo "c_mixer_f2 = $&value"
+let ydet = i(vmeter_xdet_in)/v(out)
+let value = real(ydet[0])
+echo "g_det_on_2402 = $&value"
+let value = imag(ydet[0])/omega[0]
+echo "c_det_on_2402 = $&value"
+let value = real(ydet[19])
+echo "g_det_on_2440 = $&value"
+let value = imag(ydet[19])/omega[19]
+echo "c_det_on_2440 = $&value"
+let value = real(ydet[39])
+echo "g_det_on_2480 = $&value"
+let value = imag(ydet[39])/omega[39]
+echo "c_det_on_2480 = $&value"
 echo "die_complete = 1"
 .endc
 .end

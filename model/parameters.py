@@ -4,6 +4,9 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from trivane.die import pin_code
 from trivane.ngspice import SimulationError, parse_log
 
 BOLTZMANN = 1.380649e-23
@@ -19,14 +22,19 @@ LD_Q_HZ = 2.44e9
 # source EMF of the -30 dBm tone; gains are to half of it
 TONE_EMF_V = 0.02
 
-# Block figures and the whole-circuit gains come from one run of benches/model_die.sp at the
-# band edges and the tone, f0, f1 and f2 in its printed names.
+# Block figures come from one run of benches/model_die.sp at the band edges and the tone, and
+# the whole circuit's gain at the midpoints between them too, each named by its MHz.
 FREQUENCIES_HZ = (2.402e9, 2.44e9, 2.48e9)
+CHECK_FREQUENCIES_HZ = (2.402e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9)
 TONE_INDEX = 1
 DIE = ("model_die.log", "die_complete")
 GAIN_NAMES = ("a_in", "gm", "g_out", "c_out") + tuple(f"c_code{code}" for code in range(CODES)) \
     + tuple(f"q_code{code}" for code in range(CODES)) \
     + ("g_det_on", "c_det_on", "g_det_off", "c_det_off", "g_rq", "c_rq", "g_mixer", "c_mixer")
+# printed for every code, each the same block at its own operating point
+SHARED = ("g_det_off", "c_det_off", "g_rq", "c_rq", "g_mixer", "c_mixer")
+# the core's two-port fit must explain its current at every code this closely
+CORE_FIT_TOLERANCE = 1e-3
 
 NOISE = ("model_noise.log", "noise_complete", ("c_sample", "det_noise_v"))
 
@@ -61,22 +69,72 @@ def read_block(path, complete, names):
     return {name: checked(path, figures, name, name) for name in names}
 
 
-def printed_name(name, index):
-    """c_code3 at f1 is printed c_f1_code3, a_in at f1 a_in_f1."""
-    for prefix in ("c_code", "q_code", "circuit_gain_db_code"):
-        if name.startswith(prefix):
-            return f"{prefix[:-5]}_f{index}_code{name[len(prefix):]}"
-    return f"{name}_f{index}"
+def mhz(frequency_hz):
+    return f"{frequency_hz / 1e6:.0f}"
 
 
-def read_die(folder):
-    """Block figures and the circuit's gain at every code, one dict and one list per frequency."""
+def complex_figure(path, figures, name, frequency_hz, code):
+    real = checked(path, figures, f"{name}_re_{mhz(frequency_hz)}_code{code}", name)
+    imag = checked(path, figures, f"{name}_im_{mhz(frequency_hz)}_code{code}", name)
+    return complex(real, imag)
+
+
+def core_figures(out, gate, current, omega):
+    """a_in, gm, g_out and c_out from the metered core at every code.
+
+    The drain current is gm v(gate) less y_out v(out), and the gate is a (for EMF/2 = 0.5) plus
+    b v(out) through the core's feedback, so both follow from a least-squares fit over the codes.
+    The model has no feedback path, so the output admittance it takes is y_out - gm b, what the
+    drain shows with the source at rest.
+    """
+    out, gate, current = (np.asarray(values, dtype=complex) for values in (out, gate, current))
+    if len(out) < 2 or np.ptp(np.abs(out)) == 0:
+        raise SimulationError("the core fit needs codes with different swings at out")
+    (gm, y_out), *_ = np.linalg.lstsq(np.column_stack([gate, -out]), current, rcond=None)
+    residual = np.max(np.abs(gm * gate - y_out * out - current)) / np.max(np.abs(current))
+    if not residual < CORE_FIT_TOLERANCE:
+        raise SimulationError(f"the core's current does not fit gm v(gate) - y_out v(out) ({residual:.2e})")
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(out), out]), gate, rcond=None)
+    y_drain = y_out - gm * b
+    return {"a_in": abs(a) / 0.5, "gm": abs(gm), "g_out": y_drain.real, "c_out": y_drain.imag / omega}
+
+
+def read_die(folder, bank_ports=(0, 1, 2, 3)):
+    """Block figures at each of FREQUENCIES_HZ, and the circuit's gain at every code at each of
+    CHECK_FREQUENCIES_HZ.
+
+    bank_ports gives, for each bank bit pin, the code port that trivane_rf wires to it, so each
+    bank figure is filed under the code at the bank's own pins.
+    """
     path, figures = read_log(Path(folder) / DIE[0], DIE[1])
-    blocks, circuit = [], []
-    for index in range(len(FREQUENCIES_HZ)):
-        blocks.append({name: checked(path, figures, printed_name(name, index), name) for name in GAIN_NAMES})
-        circuit.append([checked(path, figures, printed_name(f"circuit_gain_db_code{code}", index), "gain")
-                        for code in range(CODES)])
+    blocks = []
+    for frequency in FREQUENCIES_HZ:
+        label = mhz(frequency)
+        values = {}
+        out, gate, current = [], [], []
+        shared = {name: [] for name in SHARED}
+        for code in range(CODES):
+            pins = pin_code(code, bank_ports)
+            for name in ("c", "q"):
+                values[f"{name}_code{pins}"] = checked(path, figures, f"{name}_{label}_code{code}", f"{name}_code0")
+            out.append(complex_figure(path, figures, "out", frequency, code))
+            gate.append(complex_figure(path, figures, "gate", frequency, code))
+            current.append(complex_figure(path, figures, "core", frequency, code))
+            for name in SHARED:
+                shared[name].append(checked(path, figures, f"{name}_{label}_code{code}", name))
+        if len(values) != 2 * CODES:
+            raise SimulationError(f"{path}: the bank's pins did not see every code")
+        values.update(core_figures(out, gate, current, 2 * math.pi * frequency))
+        for name, series in shared.items():
+            values[name] = float(np.mean(series))
+        for name in ("g_det_on", "c_det_on"):
+            values[name] = checked(path, figures, f"{name}_{label}", name)
+        for name in POSITIVE:
+            if name in values and not values[name] > 0:
+                raise SimulationError(f"{path}: {name} = {values[name]} at {label} MHz must be positive")
+        blocks.append(values)
+    circuit = [[checked(path, figures, f"circuit_gain_db_{mhz(frequency)}_code{code}", "gain") for code in range(CODES)]
+               for frequency in CHECK_FREQUENCIES_HZ]
     return blocks, circuit
 
 

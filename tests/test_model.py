@@ -63,25 +63,38 @@ def test_recorded_blocks_match_the_compiled_model():
     compiled = coded_figures(sweep, "model_gain_db_code", "model_sweep.log")
     assert model.model_gains_db(parameters) == pytest.approx(compiled, abs=0.01)
     assert int(np.argmax(compiled)) == 7
-    assert int(np.argmax(circuit[model.TONE_INDEX])) == 7
+    assert int(np.argmax(circuit[2])) == 7
 
 
 def test_recorded_die_figures_by_frequency():
     blocks, circuit = model.read_die(RECORDED)
-    assert [figures["gm"] for figures in blocks] == pytest.approx([0.0199421, 0.019949, 0.0199564])
-    assert blocks[0]["a_in"] > blocks[1]["a_in"] > blocks[2]["a_in"]
+    assert [figures["gm"] for figures in blocks] == pytest.approx([0.0199, 0.0199, 0.0199], rel=0.01)
+    assert [figures["a_in"] for figures in blocks] == pytest.approx([3.259, 3.212, 3.154], rel=1e-3)
     assert blocks[1]["c_code15"] > blocks[1]["c_code0"]
-    assert len(circuit) == 3 and all(len(gains) == 16 for gains in circuit)
-    errors = band_error_db(blocks, circuit)
-    assert all(error < 0.05 for error, _ in errors)
+    assert len(circuit) == 5 and all(len(gains) == 16 for gains in circuit)
+    assert max(error for error, _ in band_error_db(blocks, circuit)) < 0.01
 
 
 def test_crossed_bank_shows_in_the_band_error():
-    blocks, circuit = model.read_die(RECORDED)
-    crossed = [list(gains) for gains in circuit]
-    for gains in crossed:
-        gains[1], gains[8] = gains[8], gains[1]
-    assert max(error for error, _ in band_error_db(blocks, crossed)) > 1.0
+    blocks, circuit = model.read_die(RECORDED, bank_ports=(3, 1, 2, 0))
+    assert blocks[1]["c_code8"] == model.read_die(RECORDED)[0][1]["c_code1"]
+    assert max(error for error, _ in band_error_db(blocks, circuit)) > 1.0
+
+
+def test_core_fit_recovers_a_known_two_port():
+    gm, y_out, a, b, omega = 0.02 - 0.001j, 2e-5 + 1e-3j, 1.6 - 0.2j, 0.01 + 0.002j, 2 * math.pi * 2.44e9
+    out = np.array([1.0 + 0.5j, 2.0 - 0.3j, 0.5 + 1.5j, 3.0])
+    gate = a + b * out
+    current = gm * gate - y_out * out
+    figures = model.core_figures(out, gate, current, omega)
+    assert figures["a_in"] == pytest.approx(abs(a) / 0.5)
+    assert figures["gm"] == pytest.approx(abs(gm))
+    assert figures["g_out"] == pytest.approx((y_out - gm * b).real)
+    assert figures["c_out"] == pytest.approx((y_out - gm * b).imag / omega)
+    with pytest.raises(SimulationError):
+        model.core_figures(out, gate, current * np.array([1, 1, 1.1, 1]), omega)
+    with pytest.raises(SimulationError):
+        model.core_figures(out[:1], gate[:1], current[:1], omega)
 
 
 def test_interpolation_is_exact_for_a_quadratic():
@@ -99,9 +112,10 @@ def test_die_log_must_be_whole(tmp_path):
     text = (RECORDED / "model_die.log").read_text()
     cases = {
         "unfinished": text.replace("die_complete = 1", ""),
-        "garbled": text.replace("gm_f1 = ", "gm_f1 = 0.0l9", 1),
-        "missing": "\n".join(line for line in text.splitlines() if not line.startswith("c_f2_code9 ")),
-        "negative": text.replace("a_in_f0 = ", "a_in_f0 = -", 1),
+        "garbled": text.replace("core_re_2440_code3 = ", "core_re_2440_code3 = 0.0l9", 1),
+        "missing": "\n".join(line for line in text.splitlines() if not line.startswith("c_2480_code9 ")),
+        "negative": text.replace("c_2402_code4 = ", "c_2402_code4 = -", 1),
+        "no midpoint": "\n".join(line for line in text.splitlines() if not line.startswith("circuit_gain_db_2460_code2 ")),
     }
     for name, case in cases.items():
         folder = tmp_path / name

@@ -1,9 +1,8 @@
-"""trivane_rf flattened for the model bench, with switchable links where the model opens a block.
+"""trivane_rf flattened for the model bench, with a 0 V meter in every block pin on the tank.
 
-Each opened pin of a block gets a node of its own, a link resistor back to the node that
-trivane_rf wires it to, and a probe resistor to a source of the bench. The bench closes the
-links for the whole-circuit check and opens one block's links to measure that block, all in
-one run, so every figure of a sample comes from the same mismatch draw.
+Each metered pin gets a node of its own and a 0 V source from the node that trivane_rf wires
+it to, so one run gives the whole circuit's gain and the current into every block at out. The
+block figures and the whole-circuit check then share one netlist and one mismatch draw.
 """
 
 import re
@@ -13,23 +12,20 @@ from .ngspice import SimulationError
 
 SUBCIRCUIT = "trivane_rf"
 GROUND = {"vss": "0"}
-CLOSED_OHM = 1e-3
-OPEN_OHM = 1e15
 
-# (instance, node position on its line, label): the pins that the model measures block by block.
-# The bank's bits are opened too, so a wiring slip in trivane_rf between the pins and the bank
-# shows in the whole-circuit check but not in the bank's own figures.
+# (instance, node position on its line, label): the pins on the tank that carry a meter
 BOUNDARIES = (
     ("xcore", 2, "out"),
     ("xbank", 0, "out"),
-    ("xbank", 1, "b0"),
-    ("xbank", 2, "b1"),
-    ("xbank", 3, "b2"),
-    ("xbank", 4, "b3"),
     ("xdet", 0, "in"),
     ("xrq", 0, "out"),
     ("xld", 0, "out"),
 )
+
+# the bank's bit pins, by position on its line, and trivane_rf's code ports
+BANK = "xbank"
+BANK_BITS = (1, 2, 3, 4)
+CODE_PORTS = ("b0", "b1", "b2", "b3")
 
 
 def logical_lines(text):
@@ -86,8 +82,28 @@ def node_span(words):
     raise SimulationError(f"'{' '.join(words)}': element kind {kind} is not expected in {SUBCIRCUIT}")
 
 
+def bank_bit_ports(text):
+    """For each bank bit pin (b0 first), the index of the code port that trivane_rf wires to it."""
+    _, body = subcircuit(text)
+    for words in body:
+        if words[0] == BANK:
+            span = node_span(words)
+            nodes = [words[span[position]] for position in BANK_BITS]
+            if any(node not in CODE_PORTS for node in nodes):
+                raise SimulationError(f"{BANK}'s bits are wired to {' '.join(nodes)}, not to the code ports")
+            if len(set(nodes)) != len(nodes):
+                raise SimulationError(f"two of {BANK}'s bits share a code port: {' '.join(nodes)}")
+            return [CODE_PORTS.index(node) for node in nodes]
+    raise SimulationError(f"{SUBCIRCUIT} has no {BANK}")
+
+
+def pin_code(code, ports):
+    """The code at the bank's own pins when trivane_rf's ports carry code."""
+    return sum(((code >> port) & 1) << bit for bit, port in enumerate(ports))
+
+
 def open_netlist(text, boundaries=BOUNDARIES):
-    """The flattened netlist with links and probes, and the names of the opened nodes."""
+    """The flattened netlist with a meter in every listed pin."""
     ports, body = subcircuit(text)
     renames = {port: GROUND.get(port, port) for port in ports}
     wanted = {(instance, position): label for instance, position, label in boundaries}
@@ -101,10 +117,9 @@ def open_netlist(text, boundaries=BOUNDARIES):
             key = (words[0], node_index)
             if key in wanted:
                 label = wanted[key]
-                opened = f"{words[0]}_{label}"
-                links.append(f"rlink_{opened} {opened} {words[position]} {CLOSED_OHM:g}")
-                links.append(f"rprobe_{opened} {opened} probe_{opened} {OPEN_OHM:g}")
-                words[position] = opened
+                metered = f"{words[0]}_{label}"
+                links.append(f"vmeter_{metered} {words[position]} {metered} 0")
+                words[position] = metered
                 found.add(key)
         lines.append(" ".join(words))
     missing = sorted(set(wanted) - found)
@@ -117,7 +132,7 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python3 -m trivane.die TRIVANE_RF.spice OUT.spice")
     text = Path(argv[1]).read_text()
-    Path(argv[2]).write_text(f"* {SUBCIRCUIT} flattened by trivane/die.py with the model's links\n"
+    Path(argv[2]).write_text(f"* {SUBCIRCUIT} flattened by trivane/die.py with the model's meters\n"
                              + open_netlist(text))
     return 0
 

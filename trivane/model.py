@@ -39,9 +39,11 @@ def gain_error_db(model_gains, circuit_gains):
 
 
 def band_error_db(blocks, circuit):
-    """gain_error_db at each of the three frequencies, the model taken at that frequency."""
+    """gain_error_db at each check frequency, the model interpolated to that frequency."""
+    if len(circuit) != len(model.CHECK_FREQUENCIES_HZ):
+        raise SimulationError("the circuit's gains must come at every check frequency")
     return [gain_error_db(model.model_gains_db(model.gain_parameters(blocks, frequency)), gains)
-            for frequency, gains in zip(model.FREQUENCIES_HZ, circuit)]
+            for frequency, gains in zip(model.CHECK_FREQUENCIES_HZ, circuit)]
 
 
 def cal_error_db(gains, held_code):
@@ -62,17 +64,17 @@ def simulate(folder, root, run_folder, vdd, temperature, seed):
     benches = root / "benches"
 
     # blocks and the whole circuit, one netlist
+    rf = (root / "circuits/trivane_rf.spice").read_text()
     (folder / "die_circuit.spice").write_text(
-        "* trivane_rf flattened by trivane/die.py with the model's links\n"
-        + die.open_netlist((root / "circuits/trivane_rf.spice").read_text()))
+        "* trivane_rf flattened by trivane/die.py with the model's meters\n" + die.open_netlist(rf))
     need(finish(start(benches / "model_die.sp", folder, "model_die.log")), "die_complete", "model_die.log")
-    blocks, circuit = model.read_die(folder)
+    blocks, circuit = model.read_die(folder, die.bank_bit_ports(rf))
     noise = finish(start(benches / "model_noise.sp", folder, "model_noise.log"))
     need(noise, "noise_complete", "model_noise.log")
     noise_figures = model.read_block(folder / "model_noise.log", *model.NOISE[1:])
 
     # this sample's threshold and detector slope at the tone swing of the circuit's best code
-    tone_gains = circuit[model.TONE_INDEX]
+    tone_gains = circuit[model.CHECK_FREQUENCIES_HZ.index(model.FREQUENCIES_HZ[model.TONE_INDEX])]
     gain_ref_db = max(tone_gains)
     stair = threshold.measure(run_folder, benches, model.swing_v(gain_ref_db))
     slope_db = stair["slope_mv_per_db"] * 1e-3
@@ -123,10 +125,10 @@ def simulate(folder, root, run_folder, vdd, temperature, seed):
         "code": held,
         "best_code": int(np.argmax(model_gains)),
         "gain_error_code": errors[worst][1],
-        "gain_error_frequency_ghz": model.FREQUENCIES_HZ[worst] / 1e9,
+        "gain_error_frequency_ghz": model.CHECK_FREQUENCIES_HZ[worst] / 1e9,
     }
-    for index, (error, _) in enumerate(errors):
-        report[f"gain_error_f{index}_db"] = error
+    for frequency, (error, _) in zip(model.CHECK_FREQUENCIES_HZ, errors):
+        report[f"gain_error_{model.mhz(frequency)}_db"] = error
     report.update({
         "cal_time_us": t_done * 1e6,
         "slope_mv_per_db": stair["slope_mv_per_db"],
@@ -135,7 +137,7 @@ def simulate(folder, root, run_folder, vdd, temperature, seed):
         "decision_noise_db": model.decision_noise_v(det_sigma, hold_sigma) / slope_db,
         "cpu_s": children.ru_utime + children.ru_stime,
     })
-    band = [model.model_gains_db(model.gain_parameters(blocks, frequency)) for frequency in model.FREQUENCIES_HZ]
+    band = [model.model_gains_db(model.gain_parameters(blocks, frequency)) for frequency in model.CHECK_FREQUENCIES_HZ]
     return report, band, circuit
 
 
@@ -163,7 +165,7 @@ def main():
         link(folder / built.name, built)
 
     report, model_band, circuit_band = simulate(folder, root, run_folder, vdd, temperature, seed)
-    print("code  " + "  ".join(f"model_{hz / 1e9:.3f}  circuit_{hz / 1e9:.3f}" for hz in model.FREQUENCIES_HZ))
+    print("code  " + "  ".join(f"model_{hz / 1e9:.3f}  circuit_{hz / 1e9:.3f}" for hz in model.CHECK_FREQUENCIES_HZ))
     for code in range(CODES):
         print(f"{code:4d}  " + "  ".join(f"{model_gains[code]:11.3f}  {circuit_gains[code]:13.3f}"
                                         for model_gains, circuit_gains in zip(model_band, circuit_band)))
