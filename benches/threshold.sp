@@ -45,7 +45,9 @@ xbias iref en det_en vbias nbias vdd 0 lna_bias
 vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n)
 rclock clock_source clk 100
 vdetector_enable det_en 0 pwl(0 {enable_start} 100.5n {enable_start} 100.6n {vdd})
-vcomparator_enable cmp_en 0 pwl(0 {enable_start} 125.5n {enable_start} 125.6n {vdd})
+* The comparator stays off in the operating points that set det's level. It draws no DC
+* from det, and with it on its wake and SR latches could rest metastable at slow_cold.
+vcomparator_enable cmp_en 0 pwl(0 0 125.5n 0 125.6n {vdd})
 vforce force 0 pwl(0 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
 varm arm 0 pulse(0 {vdd} 325n 100p 100p 49.9n 100n 15)
 
