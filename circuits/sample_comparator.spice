@@ -10,37 +10,103 @@ xsink pbias nbias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 xpdiode pbias pbias vdd_on vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ID/W 2.5 uA/um, gm/ID 7.5 from build/gmid tt pmos L1.0
 
 * First stage
-xhold hold det cap_cmim w=18u l=18u ; 0.49 pF, kT/C 0.1 mV rms at 85 C and a 5 ns settle through the detector's 5 kohm
-xm1 first hold vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; ID/W 1.25 uA/um, gm/ID 20 at tt, trip 0.37 V at slow_cold keeps the zero switch on; two 8 um fingers share the drain
+* Hold capacitor: 50 units, 0.49 pF, kT/C 0.1 mV rms at 85 C and a 5 ns settle
+* through the detector's 5 kohm. Every MIM of the block is this 2.5 um unit (9.8 fF),
+* drawn as one array, so the trim, coupling and delay ratios follow the unit count.
+xhold_01 hold det cap_cmim w=2.5u l=2.5u
+xhold_02 hold det cap_cmim w=2.5u l=2.5u
+xhold_03 hold det cap_cmim w=2.5u l=2.5u
+xhold_04 hold det cap_cmim w=2.5u l=2.5u
+xhold_05 hold det cap_cmim w=2.5u l=2.5u
+xhold_06 hold det cap_cmim w=2.5u l=2.5u
+xhold_07 hold det cap_cmim w=2.5u l=2.5u
+xhold_08 hold det cap_cmim w=2.5u l=2.5u
+xhold_09 hold det cap_cmim w=2.5u l=2.5u
+xhold_10 hold det cap_cmim w=2.5u l=2.5u
+xhold_11 hold det cap_cmim w=2.5u l=2.5u
+xhold_12 hold det cap_cmim w=2.5u l=2.5u
+xhold_13 hold det cap_cmim w=2.5u l=2.5u
+xhold_14 hold det cap_cmim w=2.5u l=2.5u
+xhold_15 hold det cap_cmim w=2.5u l=2.5u
+xhold_16 hold det cap_cmim w=2.5u l=2.5u
+xhold_17 hold det cap_cmim w=2.5u l=2.5u
+xhold_18 hold det cap_cmim w=2.5u l=2.5u
+xhold_19 hold det cap_cmim w=2.5u l=2.5u
+xhold_20 hold det cap_cmim w=2.5u l=2.5u
+xhold_21 hold det cap_cmim w=2.5u l=2.5u
+xhold_22 hold det cap_cmim w=2.5u l=2.5u
+xhold_23 hold det cap_cmim w=2.5u l=2.5u
+xhold_24 hold det cap_cmim w=2.5u l=2.5u
+xhold_25 hold det cap_cmim w=2.5u l=2.5u
+xhold_26 hold det cap_cmim w=2.5u l=2.5u
+xhold_27 hold det cap_cmim w=2.5u l=2.5u
+xhold_28 hold det cap_cmim w=2.5u l=2.5u
+xhold_29 hold det cap_cmim w=2.5u l=2.5u
+xhold_30 hold det cap_cmim w=2.5u l=2.5u
+xhold_31 hold det cap_cmim w=2.5u l=2.5u
+xhold_32 hold det cap_cmim w=2.5u l=2.5u
+xhold_33 hold det cap_cmim w=2.5u l=2.5u
+xhold_34 hold det cap_cmim w=2.5u l=2.5u
+xhold_35 hold det cap_cmim w=2.5u l=2.5u
+xhold_36 hold det cap_cmim w=2.5u l=2.5u
+xhold_37 hold det cap_cmim w=2.5u l=2.5u
+xhold_38 hold det cap_cmim w=2.5u l=2.5u
+xhold_39 hold det cap_cmim w=2.5u l=2.5u
+xhold_40 hold det cap_cmim w=2.5u l=2.5u
+xhold_41 hold det cap_cmim w=2.5u l=2.5u
+xhold_42 hold det cap_cmim w=2.5u l=2.5u
+xhold_43 hold det cap_cmim w=2.5u l=2.5u
+xhold_44 hold det cap_cmim w=2.5u l=2.5u
+xhold_45 hold det cap_cmim w=2.5u l=2.5u
+xhold_46 hold det cap_cmim w=2.5u l=2.5u
+xhold_47 hold det cap_cmim w=2.5u l=2.5u
+xhold_48 hold det cap_cmim w=2.5u l=2.5u
+xhold_49 hold det cap_cmim w=2.5u l=2.5u
+xhold_50 hold det cap_cmim w=2.5u l=2.5u
+xm1 first hold vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; ID/W 1.25 uA/um, gm/ID 20 at tt, trip 0.37 V at slow_cold keeps the zero switch on; two 8 um fingers share the drain, within the model's 10 um
 xload1 first pbias vdd_on vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA, gain about 25 with xm1
 xzero1 first sample hold vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 9 kohm at 0.37 V and slow_cold, slews the hold node in the forced sample
-cwire_hold hold vss 2f ; estimated wire load
-cwire_first first vss 1f ; estimated wire load
 
 * Threshold trim
 * The trim node steps down by vdd/68 when the second stage zero is released,
 * which moves the hold node by Ctrim/Chold of that step, 0.35 mV of det at 1.2 V.
 * It is a ratio of like parts, so only vdd moves it between corners. Together
 * with injection and kickback the threshold reads 0.40 to 0.53 mV.
-xtrim hold trim cap_cmim w=2.5u l=2.5u ; 9.8 fF, a ratio to the hold capacitor
+xtrim hold trim cap_cmim w=2.5u l=2.5u ; one unit, 1/50 of the hold capacitor
 xrtrim second_zero trim vss rppd w=0.5u l=226u ; 118 kohm, 10 uA only while the zero is set
 xrtrim_ground trim vss vss rppd w=1u l=6.5u ; 1.75 kohm, sets the step with xrtrim
 
 * Second stage, det side
-xcouple second_in first cap_cmim w=8.1u l=8.1u ; 100 fF against 25 fF of gate, keeps 80 % of the first stage swing
+* Coupling: 10 units, 98 fF against 25 fF of gate, keeps 80 % of the first stage swing
+xcouple_01 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_02 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_03 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_04 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_05 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_06 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_07 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_08 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_09 second_in first cap_cmim w=2.5u l=2.5u
+xcouple_10 second_in first cap_cmim w=2.5u l=2.5u
 xm2 second second_in vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same density as xm1
 xload2 second pbias vdd_on vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
 xzero2 second second_zero second_in vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 15 kohm at slow_cold
-cwire_second_in second_in vss 1f ; estimated wire load
-cwire_second second vss 1f ; estimated wire load
 
 * Second stage, reference side
-xcouple_ref second_ref_in vss cap_cmim w=8.1u l=8.1u ; matches xcouple
+* Matches xcouple
+xcouple_ref_01 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_02 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_03 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_04 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_05 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_06 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_07 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_08 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_09 second_ref_in vss cap_cmim w=2.5u l=2.5u
+xcouple_ref_10 second_ref_in vss cap_cmim w=2.5u l=2.5u
 xm2_ref second_ref second_ref_in vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xm2
 xload2_ref second_ref pbias vdd_on vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xload2
 xzero2_ref second_ref second_zero second_ref_in vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; cancels the injection of xzero2
-cwire_second_ref_in second_ref_in vss 1f ; estimated wire load
-cwire_second_ref second_ref vss 1f ; estimated wire load
 
 * Gated clock
 * clk_n is NAND of clk and gate_on, and clk_on its inverse for the sample gate. The
@@ -97,14 +163,53 @@ xparm_or sample_n arm pullup_wake vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68
 xpbetter_or sample_n better pullup_wake vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; three in series
 xpsample sample sample_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives xzero1
 xnsample sample sample_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-cwire_sample sample vss 2f ; estimated wire load
 
 * Second stage zero
 * The second stage is zeroed with the sample but released about 14 ns after
 * the sampling switch opens. By then the first stage and the detector's RC
 * have settled, so the charge that xzero1 leaves on the hold node is stored too.
 xrdelay sample_n second_delay vss rppd w=0.5u l=96u ; 50 kohm
-xcdelay second_delay vss cap_cmim w=16.3u l=16.3u ; 0.4 pF, 14 ns release delay at tt
+* Delay capacitor: 40 units, 0.39 pF, 14 ns release delay at tt
+xcdelay_01 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_02 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_03 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_04 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_05 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_06 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_07 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_08 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_09 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_10 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_11 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_12 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_13 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_14 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_15 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_16 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_17 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_18 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_19 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_20 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_21 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_22 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_23 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_24 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_25 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_26 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_27 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_28 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_29 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_30 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_31 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_32 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_33 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_34 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_35 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_36 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_37 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_38 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_39 second_delay vss cap_cmim w=2.5u l=2.5u
+xcdelay_40 second_delay vss cap_cmim w=2.5u l=2.5u
 xndelay second_delay sample vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; empties the delay at once when the sample starts
 xpzero second_zero second_delay vdd_on vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; on the header, because the trim divider draws 10 uA while the zero is set and the wake latch holds it set while off
 xnzero second_zero second_delay vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic only
