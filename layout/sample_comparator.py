@@ -11,14 +11,13 @@ from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWEL
 
 # Each row has a gate channel below it and a source and drain channel above it. Every
 # terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a
-# net found in more than one channel is joined by a Metal4 column in the spine, which
-# sits between the MIM array and the rows.
+# net found in more than one channel is joined by a Metal4 column near its terminals.
 DEVICE_GAP = 0.7
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
 STUB_WIDTH = 0.26
 VIA = 0.19
-SPINE_PITCH = 0.5
+COLUMN_PITCH = 0.5
 ROW_START = 0.0
 ROW_MARGIN = 1.6
 CHANNEL_GAP = 0.8
@@ -33,18 +32,22 @@ UNIT_COLUMNS = 10
 PLATE_OVERHANG = 0.6
 TOP_PLATE = (-0.01, UNIT_SIDE + 0.01)
 
-# Groups of the array from the bottom: (rows, columns, top plate, bottom plate)
+# Groups of the array from the bottom: (rows, columns, top plate, bottom plate). An empty row
+# on each side of the coupling pair gives both halves the same neighbours and keeps the
+# delay node's swing off them.
 MIM_GROUPS = (
     ("hold", range(0, 5), range(UNIT_COLUMNS), "hold", "det"),
     ("trim", range(5, 6), range(UNIT_COLUMNS - 1, UNIT_COLUMNS), "hold", "trim"),
-    ("couple", range(6, 7), range(UNIT_COLUMNS), "second_in", "first"),
-    ("couple_ref", range(7, 8), range(UNIT_COLUMNS), "second_ref_in", "vss"),
-    ("delay", range(8, 12), range(UNIT_COLUMNS), "second_delay", "vss"),
+    ("couple", range(7, 8), range(UNIT_COLUMNS), "second_in", "first"),
+    ("couple_ref", range(8, 9), range(UNIT_COLUMNS), "second_ref_in", "vss"),
+    ("delay", range(10, 14), range(UNIT_COLUMNS), "second_delay", "vss"),
 )
+# The empty rows hold vss shields on Metal5 and TopMetal1.
+SHIELD_ROWS = (6, 9)
 
-# Spine columns, left to right. A group's bottom plate net comes left of its top plate net,
-# because the top plate lands on Metal5 right of the bottom plate's own strap.
-SPINE_FIRST = ("trim", "first", "vss", "hold", "second_in", "second_ref_in", "second_delay")
+# Heights above a unit's corner where a bottom plate strap and a top plate's landing pad meet
+# their columns, apart so that the two never touch on Metal5
+EXIT_LEVEL = (0.0, 1.5)
 
 # Rows from the bottom. A device is (kind, w, l, ng, drain, gate, source); a resistor chain is
 # (segments, w, l of each, bottom end, other end). Matched pairs are split in halves, ABBA,
@@ -163,13 +166,18 @@ DIGITAL_P = [
 
 # The tie wall is a row of its own, between the analog rows and the logic
 ROWS = [
+    ("resistors", RESISTORS, None),
     ("analog_n", ANALOG_N, "ptap"),
     ("analog_p", ANALOG_P, "ntap"),
-    ("resistors", RESISTORS, None),
     ("wall", [], "ptap"),
     ("digital_n", DIGITAL_N, "ptap"),
     ("digital_p", DIGITAL_P, "ntap"),
 ]
+
+# High-impedance or matched nets, kept off switching ones by shields and spacing
+SENSITIVE = {"hold", "first", "second_in", "second_ref_in", "second", "second_ref", "latch_keep", "latch_better",
+             "mid_keep", "mid_better", "tail"}
+QUIET = {"vss", "vdd", "vdd_on", "pbias", "nbias"}
 
 PORTS = ("det", "arm", "force", "clk", "en", "better", "nbias", "vdd", "vss")
 # Inner nets that the calibrate transient saves, labelled so that a layout fault keeps them
@@ -340,11 +348,24 @@ def draw_row(top, row):
 
 
 def channel_nets(stubs):
-    """Nets of a channel in order of their leftmost stub."""
+    """Nets of a channel in order of their leftmost stub, with a vss shield (None) beside each
+    sensitive track unless its neighbour there is a quiet net."""
     order = {}
     for stub in sorted(stubs, key=lambda stub: stub.x):
         order.setdefault(stub.net, stub.x)
-    return list(order)
+    slots = []
+    for net in order:
+        if slots and (net in SENSITIVE or slots[-1] in SENSITIVE) and net not in QUIET and slots[-1] not in QUIET:
+            slots.append(None)
+        slots.append(net)
+    return slots
+
+
+def column_space(net, other):
+    """Columns of a sensitive net keep three pitches from any but a quiet one."""
+    if (net in SENSITIVE or other in SENSITIVE) and net not in QUIET and other not in QUIET:
+        return 3 * COLUMN_PITCH
+    return COLUMN_PITCH
 
 
 def mim_array(top, parts, left, bottom):
@@ -363,17 +384,25 @@ def mim_array(top, parts, left, bottom):
         rect(top, TOPMETAL1, x1 + TOP_PLATE[0], y1 + TOP_PLATE[0], x2 - UNIT_SIDE + TOP_PLATE[1],
              y2 - UNIT_SIDE + TOP_PLATE[1])
         middle = bottom + rows[len(rows) // 2] * UNIT_PITCH
-        exits.append((top_net, "top", x2, middle))
+        if name != "trim":
+            exits.append((top_net, "top", x2, middle))
         exits.append((bottom_net, "bottom", x2 + PLATE_OVERHANG, middle))
+
+    # shields in the empty rows, TopMetal1 down onto Metal5
+    right = left + (UNIT_COLUMNS - 1) * UNIT_PITCH + UNIT_SIDE
+    for row in SHIELD_ROWS:
+        y = bottom + row * UNIT_PITCH
+        rect(top, METAL5, left - PLATE_OVERHANG, y - 0.7, right + PLATE_OVERHANG, y + UNIT_SIDE + 0.7)
+        rect(top, TOPMETAL1, left, y, right, y + UNIT_SIDE)
+        for column in range(UNIT_COLUMNS):
+            square(top, TOPVIA1, left + column * UNIT_PITCH + UNIT_SIDE / 2, y + UNIT_SIDE / 2, 0.42)
+        exits.append(("vss", "bottom", right + PLATE_OVERHANG, y))
 
     # trim shares its top plate with the hold group below it
     trim_x = left + (UNIT_COLUMNS - 1) * UNIT_PITCH
     rect(top, TOPMETAL1, trim_x + TOP_PLATE[0], bottom + 4 * UNIT_PITCH, trim_x + TOP_PLATE[1],
          bottom + 5 * UNIT_PITCH + TOP_PLATE[1])
 
-    # The couple_ref and delay groups share vss as their bottom plate.
-    rect(top, METAL5, left - PLATE_OVERHANG, bottom + 7 * UNIT_PITCH + UNIT_SIDE, left + (UNIT_COLUMNS - 1) * UNIT_PITCH
-         + UNIT_SIDE + PLATE_OVERHANG, bottom + 8 * UNIT_PITCH)
     return exits
 
 
@@ -389,33 +418,60 @@ def build(path):
     # rows stacked upwards, each after the channels between it and the row below
     y = 0.0
     channels = []
+    shields = []
     for index, ((name, _, tap), row) in enumerate(zip(ROWS, rows)):
         gate_nets = channel_nets([stub for stub in row.stubs if not stub.up])
         y += CHANNEL_GAP + len(gate_nets) * TRACK_PITCH + 1.0
         row.y = y
-        row.gate_tracks = {net: y - 1.0 - index_ * TRACK_PITCH for index_, net in enumerate(gate_nets)}
+        gate_levels = [(net, y - 1.0 - index_ * TRACK_PITCH) for index_, net in enumerate(gate_nets)]
         tap_top = tap_strip(top, parts, row, tap, right)
         drain_nets = channel_nets([stub for stub in row.stubs if stub.up])
         base = y + row.height + tap_top + CHANNEL_GAP
-        row.drain_tracks = {net: base + index_ * TRACK_PITCH for index_, net in enumerate(drain_nets)}
+        drain_levels = [(net, base + index_ * TRACK_PITCH) for index_, net in enumerate(drain_nets)]
         y = base + len(drain_nets) * TRACK_PITCH
+        row.gate_tracks = {net: level for net, level in gate_levels if net}
+        row.drain_tracks = {net: level for net, level in drain_levels if net}
+        shields += [(row, level) for net, level in gate_levels + drain_levels if net is None]
         draw_row(top, row)
         channels += [row.gate_tracks, row.drain_tracks]
 
-    # MIM array left of the spine, its bottom level with the first row
-    track_count = {}
-    for tracks in channels:
-        for net in tracks:
-            track_count[net] = track_count.get(net, 0) + 1
-    spine_nets = list(SPINE_FIRST) + sorted(net for net, count in track_count.items()
-                                             if count > 1 and net not in SPINE_FIRST)
-    spine_right = ROW_START - 1.0
-    spine_x = {net: spine_right - (len(spine_nets) - 1 - index) * SPINE_PITCH for index, net in enumerate(spine_nets)}
-    array_left = min(spine_x.values()) - 3.0 - (UNIT_COLUMNS - 1) * UNIT_PITCH - UNIT_SIDE - PLATE_OVERHANG
+    # MIM array left of the rows, its bottom level with the first row
+    array_left = ROW_START - 3.0 - (UNIT_COLUMNS - 1) * UNIT_PITCH - UNIT_SIDE - PLATE_OVERHANG
     exits = mim_array(top, parts, array_left, rows[0].y)
+    for net, _, x, y in exits:
+        if net == "det":
+            label(top, "det", METAL5, x - 2.0, y + 1.0)
+    exits = [exit for exit in exits if exit[0] != "det"]
+
+    # one Metal4 column for each net found in more than one channel or on a MIM plate
+    levels, stub_xs = {}, {}
+    for row in rows:
+        for tracks, up in ((row.gate_tracks, False), (row.drain_tracks, True)):
+            for net, track_y in tracks.items():
+                levels.setdefault(net, []).append(track_y)
+                stub_xs.setdefault(net, []).extend(stub.x for stub in row.stubs if stub.net == net and stub.up == up)
+    for net, _, _, y in exits:
+        levels[net].append(y + EXIT_LEVEL[0])
+    columns = {}
+    taken = []
+    for net in sorted(levels, key=lambda net: -len(levels[net])):
+        if len(levels[net]) < 2:
+            continue
+        low, high = min(levels[net]) - 1.0, max(levels[net]) + 1.0
+        xs = sorted(stub_xs[net])
+        start = round(xs[len(xs) // 2] / COLUMN_PITCH) * COLUMN_PITCH
+        for step in range(400):
+            x = start + COLUMN_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if x > ROW_START and all(abs(x - other) >= column_space(net, other_net) - 1e-6 or high < other_low
+                                     or low > other_high for other_net, other, other_low, other_high in taken):
+                break
+        else:
+            raise ValueError(f"no free column for {net}")
+        columns[net] = x
+        taken.append((net, x, low, high))
 
     # tracks and stubs
-    spans = {net: [spine_x[net]] for net in spine_x}
+    spans = {net: [] for net in columns}
     for row in rows:
         for stub in row.stubs:
             tracks = row.drain_tracks if stub.up else row.gate_tracks
@@ -428,32 +484,37 @@ def build(path):
             for net, track_y in tracks.items():
                 xs = [stub.x for stub in row.stubs if stub.net == net and
                       (tracks is row.drain_tracks) == stub.up]
-                if net in spine_x:
-                    xs.append(spine_x[net])
-                    square(top, VIA3, spine_x[net], track_y, VIA)
+                if net in columns:
+                    xs.append(columns[net])
+                    square(top, VIA3, columns[net], track_y, VIA)
                     spans[net].append(track_y)
                 low, high = min(xs) - 0.18, max(xs) + 0.18
                 if high - low < 1.0:
                     high = low + 1.0
                 rect(top, METAL3, low, track_y - TRACK_WIDTH / 2, high, track_y + TRACK_WIDTH / 2)
 
-    # plates out to the spine: bottom plates on Metal5, top plates on TopMetal1 down to Metal5
+    # Plates run out to their columns, bottom plates on Metal5 and top plates on TopMetal1,
+    # which lands on a Metal5 pad above the level of the bottom plate's strap.
     for net, plate, x, y in exits:
-        if net == "det":
-            label(top, "det", METAL5, x - 2.0, y + 1.0)
-            continue
-        column = spine_x[net]
+        column = columns[net]
         if plate == "bottom":
-            rect(top, METAL5, x - 0.5, y + 0.95, column + 0.31, y + 1.55)
-            square(top, VIA4, column, y + 1.25, VIA)
-            spans[net].append(y + 1.25)
+            rect(top, METAL5, x - 0.5, y + EXIT_LEVEL[0] - 0.3, column + 0.31, y + EXIT_LEVEL[0] + 0.3)
+            landing = y + EXIT_LEVEL[0]
         else:
+            landing = y + EXIT_LEVEL[1]
             rect(top, TOPMETAL1, x - 0.5, y + TOP_PLATE[0], column + 0.82, y + UNIT_SIDE + 0.01)
-            square(top, TOPVIA1, column, y + 1.25, 0.42)
-            square(top, METAL5, column, y + 1.25, 0.64)
-            square(top, VIA4, column, y + 1.25, VIA)
-            spans[net].append(y + 1.25)
-    for net, column in spine_x.items():
+            square(top, TOPVIA1, column, landing, 0.42)
+            square(top, METAL5, column, landing, 0.64)
+        square(top, VIA4, column, landing, VIA)
+        spans[net].append(landing)
+    # shields across the whole row, tied to the vss column
+    for row, level in shields:
+        rect(top, METAL3, ROW_START + 0.2, level - TRACK_WIDTH / 2, max(row.width, columns["vss"] + 0.5),
+             level + TRACK_WIDTH / 2)
+        square(top, VIA3, columns["vss"], level, VIA)
+        spans["vss"].append(level)
+
+    for net, column in columns.items():
         rect(top, METAL4, column - TRACK_WIDTH / 2, min(spans[net]) - 0.18, column + TRACK_WIDTH / 2,
              max(spans[net]) + 0.18)
 
