@@ -433,3 +433,16 @@ slow_hot), and the isolbox bench holds them to the kit's isolbox at every corner
 calibrate on the extracted core and bank, NF rose by 0.05 dB (fast_cold) to 0.10 dB (slow_hot,
 2.778 to 2.879 dB) and gain fell by 0.07 to 0.19 dB. The largest stability delta went from
 0.9716 to 0.9738, and every row still holds.
+
+Comparator threshold pulled below zero by its own wiring
+--------------------------------------------------------
+The first drawing of sample_comparator joined every net that spans rows on one Metal4 spine
+beside the MIM array, with the coupling MIMs next to the delay MIMs. The extracted block held
+1.7 pF of wiring and 3.1 fF from second_ref_in to second_delay, which rises by about 0.6 V
+after the second stage's zero is released. That kick on the reference side made every step of
+the staircase win, so the threshold sat below -1.4 mV (tt, comparator bench of
+sample_comparator.toml, extracted). Each net's column now sits beside its own terminals, the
+matched and high-impedance tracks have vss shields beside them, and a vss shield row on
+Metal5 and TopMetal1 lies on each side of the coupling pair. With shielded tracks alone the
+coupling was 1.1 fF and the threshold -0.11 mV. With the shield rows it is 0.1 fF, and the
+threshold reads 0.44 mV (0.033 dB) at tt, against 0.66 mV (0.050 dB) on the schematic.

@@ -180,8 +180,8 @@ SENSITIVE = {"hold", "first", "second_in", "second_ref_in", "second", "second_re
 QUIET = {"vss", "vdd", "vdd_on", "pbias", "nbias"}
 
 PORTS = ("det", "arm", "force", "clk", "en", "better", "nbias", "vdd", "vss")
-# Inner nets that the calibrate transient saves, labelled so that a layout fault keeps them
-PROBED = ("latch_keep", "latch_better", "clk_n")
+# Inner nets that calibrate and the sequence bench save, labelled so that a layout fault keeps them
+PROBED = ("latch_keep", "latch_better", "clk_n", "hold", "sample")
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -232,7 +232,12 @@ class Parts:
     def get(self, kind, name, **params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cells:
-            self.cells[key] = device(kind, f"sample_comparator_{name}_{len(self.cells)}", **params)
+            part = device(kind, f"sample_comparator_{name}_{len(self.cells)}", **params)
+            # A device's own terminal texts would name nets, so only the taps keep theirs.
+            if kind not in ("ptap1", "ntap1"):
+                for text in list(part.labels):
+                    part.remove(text)
+            self.cells[key] = part
         return self.cells[key]
 
 
