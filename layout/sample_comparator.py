@@ -49,8 +49,8 @@ SHIELD_ROWS = (6, 9)
 # their columns, apart so that the two never touch on Metal5
 EXIT_LEVEL = (0.0, 1.5)
 
-# Rows from the bottom. A device is (kind, w, l, ng, drain, gate, source); a resistor chain is
-# (segments, w, l of each, bottom end, other end). Matched pairs are split in halves, ABBA,
+# Rows from the bottom. A device is (kind, w, l, ng, drain, gate, source); a resistor chain is ("r",
+# segments, w, l of each, bottom end, other end). Matched pairs are split in halves, ABBA,
 # with a dummy at each end.
 ANALOG_N = [
     ("n", 1, 1, 1, "pbias", "nbias", "vss"),
