@@ -71,7 +71,8 @@ xzero1 first sample hold vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * The trim node steps down by vdd/68 when the second stage zero is released,
 * which moves the hold node by Ctrim/Chold of that step, 0.35 mV of det at 1.2 V.
 * It is a ratio of like parts, so only vdd moves it between corners. Together
-* with injection and kickback the threshold reads 0.40 to 0.53 mV.
+* with injection and kickback the drawn block reads 0.38 to 0.48 mV at tt,
+* slow_hot and fast_cold.
 xtrim hold trim cap_cmim w=2.5u l=2.5u ; one unit, 1/50 of the hold capacitor
 xrtrim second_zero trim vss rppd w=0.5u l=226u ; 118 kohm, 10 uA only while the zero is set
 xrtrim_ground trim vss vss rppd w=1u l=6.5u ; 1.75 kohm, sets the step with xrtrim
