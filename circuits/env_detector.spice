@@ -29,5 +29,4 @@ xmiddle middle vss cap_cmim w=9u l=9u ; 124 fF
 xsecond middle det vss rppd w=1u l=13.6u ; about 3.6 kohm, 2 ns into the det load
 xsmooth det vss cap_cmim w=5.7u l=5.7u ; 50 fF keeps a pole on det without the comparator
 
-cwire_in in vss 2f ; estimated wire load
 .ends env_detector

@@ -1,0 +1,32 @@
+* Detector settling after a 1 dB step of the tank swing, up and then back down
+.include header.spice
+.include cells.spice
+.include detector_tone.spice
+.option method=trap klu
+
+* supply and the detector's own bias
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+ven en 0 {vdd}
+xbias iref en en vbias nbias vdd 0 lna_bias
+
+* tank swing at the tuned code, 1 dB up at rise_at and back at fall_at
+vamp amp 0 pwl(0 {tone_peak} {rise_at} {tone_peak} {rise_at+100p} {tone_peak*step_ratio}
++ {fall_at} {tone_peak*step_ratio} {fall_at+100p} {tone_peak})
+bin in 0 v={vdd}+v(amp)*sin(2*pi*2.44e9*time)
+
+* The comparator is the load, with force high so its sampling switch stays closed.
+vlow low 0 0
+xdet in det en nbias vdd 0 env_detector
+xcmp det low vdd low en better nbias vdd 0 sample_comparator
+
+.csparam stop_time={stop_at}
+
+.control
+set num_threads=1
+save v(det)
+tran 8p $&stop_time 0 8p
+write detector.raw v(det)
+echo "tran_complete = 1"
+.endc
+.end
