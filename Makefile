@@ -44,8 +44,10 @@ layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
+	$(PYTHON) -m layout.env_detector build/gds/env_detector.gds
 	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
-	signoff extract layout/extract.toml lna_core cap_bank
+	rm -f build/extracted/env_detector.spice
+	signoff extract layout/extract.toml lna_core cap_bank env_detector
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice build/gds/lna_core.gds
 	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice build/gds/cap_bank.gds
 
@@ -53,6 +55,7 @@ layout: deps
 layout-png: layout
 	$(PYTHON) -m layout.png build/gds/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON) -m layout.png build/gds/cap_bank.gds doc/cap_bank_layout.png
+	$(PYTHON) -m layout.png build/gds/env_detector.gds doc/env_detector_layout.png
 
 gmid:
 	$(PYTHON) -m trivane.gmid --corner all

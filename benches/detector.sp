@@ -10,10 +10,11 @@ iref vdd iref 100u
 ven en 0 {vdd}
 xbias iref en en vbias nbias vdd 0 lna_bias
 
-* tank swing at the tuned code, 1 dB up at rise_at and back at fall_at
-vamp amp 0 pwl(0 {tone_peak} {rise_at} {tone_peak} {rise_at+100p} {tone_peak*step_ratio}
-+ {fall_at} {tone_peak*step_ratio} {fall_at+100p} {tone_peak})
-bin in 0 v={vdd}+v(amp)*sin(2*pi*2.44e9*time)
+* Tank swing at the tuned code, 1 dB up at rise_at and back at fall_at, each step a tanh of
+* about 100 ps. A PWL's corner on the 8 ps grid stopped the run on a 1e-23 s step at 125 ns.
+.param edge=50p
+.func envelope(t) {1 + (step_ratio - 1)*0.5*(tanh((t - rise_at)/edge) - tanh((t - fall_at)/edge))}
+bin in 0 v={vdd} + {tone_peak}*envelope(time)*sin(2*pi*2.44e9*time)
 
 * The comparator is the load, with force high so its sampling switch stays closed.
 vlow low 0 0

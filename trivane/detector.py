@@ -17,38 +17,47 @@ from .spice_data import DataError, read_raw
 TONE_HZ = 2.44e9
 STEP_DB = 1.0
 BAND_DB = 0.05
-RISE_AT = 50e-9
-FALL_AT = 115e-9
-STOP_AT = 180e-9
+RISE_AT = 60e-9
+FALL_AT = 125e-9
+STOP_AT = 190e-9
 
 # Each final level is the mean over the last 16 whole periods (6.6 ns) before the next step,
-# and must agree with the 16 periods before those to within half the band. A step that takes
+# and must agree with the 16 periods before those to within half the band. det must also
+# start the rising step within the band of the level it returns to. A step that takes
 # longer than 52 ns therefore fails the run rather than printing a figure.
 FINAL_PERIODS = 16
 DRIFT_SHARE = 0.5
 
+# A detector is some 5 to 15 mV/dB; below 0.1 mV/dB there is no step to read.
+MIN_SLOPE_V_PER_DB = 1e-4
 
-def cumulative_integral(times, wave):
+
+def integral_at(times, wave, points):
+    """Integral of the wave, drawn as straight lines between its points, from its start to each point."""
     times, wave = checked_waveform(times, wave)
-    return times, np.concatenate(([0.0], np.cumsum(np.diff(times) * (wave[1:] + wave[:-1]) / 2)))
+    running = np.concatenate(([0.0], np.cumsum(np.diff(times) * (wave[1:] + wave[:-1]) / 2)))
+    points = np.asarray(points, dtype=float)
+    index = np.clip(np.searchsorted(times, points, side="right") - 1, 0, len(times) - 2)
+    partial = (wave[index] + np.interp(points, times, wave)) / 2 * (points - times[index])
+    return running[index] + partial
 
 
 def window_mean(times, wave, start, end):
-    """Mean of the wave from start to end, by the trapezoid rule."""
-    times, integral = cumulative_integral(times, wave)
+    """Mean of the wave from start to end."""
+    times, wave = checked_waveform(times, wave)
     if not times[0] <= start < end <= times[-1]:
         raise SimulationError(f"the window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the waveform")
-    return float((np.interp(end, times, integral) - np.interp(start, times, integral)) / (end - start))
+    first, last = integral_at(times, wave, [start, end])
+    return float((last - first) / (end - start))
 
 
 def period_average(times, wave, period):
     """Mean over the one period that ends at each time point, from the first whole period on."""
-    times, integral = cumulative_integral(times, wave)
+    times, wave = checked_waveform(times, wave)
     if not period > 0 or times[-1] - times[0] < period:
         raise SimulationError(f"the waveform is shorter than one period ({period * 1e9:.4f} ns)")
-    keep = times >= times[0] + period
-    earlier = np.interp(times[keep] - period, times, integral)
-    return times[keep], (integral[keep] - earlier) / period
+    ends = times[times >= times[0] + period]
+    return ends, (integral_at(times, wave, ends) - integral_at(times, wave, ends - period)) / period
 
 
 def settling_time(times, average, step_at, end, final, band):
@@ -89,12 +98,13 @@ def settling(times, wave, tone_hz=TONE_HZ, rise_at=RISE_AT, fall_at=FALL_AT, sto
     high = window_mean(times, wave, fall_at - window, fall_at)
     low = window_mean(times, wave, stop_at - window, stop_at)
     slope = (high - low) / step_db
-    if not slope > 0:
+    if not slope > MIN_SLOPE_V_PER_DB:
         raise SimulationError(f"det does not rise with the swing: {1e3 * slope:.4f} mV/dB")
     band = band_db * slope
     high = settled_level(times, wave, fall_at, window, band, "high level")
     low = settled_level(times, wave, stop_at, window, band, "low level")
-    before = settled_level(times, wave, rise_at, window, band, "before the rising step")
+    # The start-up tail adds to the rising step's own, so a start within the band reads slow, never fast.
+    before = window_mean(times, wave, rise_at - window, rise_at)
     if abs(before - low) > band:
         raise SimulationError(f"det before the rising step ({before:.6f} V) is not the level it returns to ({low:.6f} V)")
 
@@ -110,6 +120,17 @@ def settling(times, wave, tone_hz=TONE_HZ, rise_at=RISE_AT, fall_at=FALL_AT, sto
         "det_low_v": low,
         "det_high_v": high,
     }
+
+
+def read_det(path):
+    """Time and det from the run's raw file."""
+    try:
+        waves = read_raw(path)
+    except DataError as error:
+        raise SimulationError(str(error)) from None
+    if "time" not in waves or "v(det)" not in waves:
+        raise SimulationError(f"{path} holds no time or v(det)")
+    return waves["time"], waves["v(det)"]
 
 
 def write_tone(run_folder, tone_peak):
@@ -136,14 +157,8 @@ def main():
     # the steps
     write_tone(run_folder, tone_peak)
     need(finish(start(benches / "detector.sp", run_folder, "detector.log")), "tran_complete", "detector.log")
-    try:
-        waves = read_raw(run_folder / "detector.raw")
-    except DataError as error:
-        raise SimulationError(str(error)) from None
-    if "time" not in waves or "v(det)" not in waves:
-        raise SimulationError("detector.raw holds no time or v(det)")
     report = {"best_code": best_code, "tone_peak_mv": 1e3 * tone_peak}
-    report.update(settling(waves["time"], waves["v(det)"]))
+    report.update(settling(*read_det(run_folder / "detector.raw")))
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["cpu_s"] = children.ru_utime + children.ru_stime
