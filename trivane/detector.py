@@ -1,9 +1,4 @@
-"""Detector settling: a 1 dB step of the tank swing, up and back down, read in dB of the tone.
-
-The swing comes from the whole circuit's .ac at the best code (threshold_level.sp). det is
-averaged over one tone period at every time point, and each direction settles when that
-average stays within 0.05 dB of its final level, converted with the slope of the same run.
-"""
+"""Detector settling after a 1 dB step of the tank swing, up and back down, in dB of the tone."""
 
 import resource
 from pathlib import Path
@@ -22,9 +17,9 @@ FALL_AT = 125e-9
 STOP_AT = 190e-9
 
 # Each final level is the mean over the last 16 whole periods (6.6 ns) before the next step,
-# and must agree with the 16 periods before those to within half the band. det must also
-# start the rising step within the band of the level it returns to. A step that takes
-# longer than 52 ns therefore fails the run rather than printing a figure.
+# and must agree with the 16 periods before those to within half the band, so a step that
+# takes longer than 52 ns fails the run rather than printing a figure. det must also start
+# the rising step within the band of the level it returns to.
 FINAL_PERIODS = 16
 DRIFT_SHARE = 0.5
 
