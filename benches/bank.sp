@@ -4,8 +4,6 @@
 
 * Blocks that are not drawn come from their schematics
 .include circuits/lna_bias.spice
-.include circuits/env_detector.spice
-.include circuits/sample_comparator.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -4,8 +4,6 @@
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
 .include circuits/lna_bias.spice
-.include circuits/env_detector.spice
-.include circuits/sample_comparator.spice
 .include bank_level_pins.spice
 
 * supply and reference
