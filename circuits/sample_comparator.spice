@@ -68,14 +68,14 @@ xload1 first pbias vdd_on vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u
 xzero1 first sample hold vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 9 kohm at 0.37 V and slow_cold, slews the hold node in the forced sample
 
 * Threshold trim
-* The trim node steps down by vdd/68 when the second stage zero is released,
-* which moves the hold node by Ctrim/Chold of that step, 0.35 mV of det at 1.2 V.
-* It is a ratio of like parts, so only vdd moves it between corners. Together
-* with injection and kickback the drawn block reads 0.38 to 0.48 mV at tt,
-* slow_hot and fast_cold.
+* The trim node steps down by vdd/35 when the second stage zero is released,
+* which moves the hold node by Ctrim/Chold of that step, 0.68 mV of det at 1.2 V.
+* It is a ratio of like parts, so only vdd moves it between corners. At vdd/68
+* the drawn block read 0.38 to 0.48 mV at tt, slow_hot and fast_cold, about
+* 0.026 dB at fast_cold, too near the 0.02 dB floor over mismatch.
 xtrim hold trim cap_cmim w=2.5u l=2.5u ; one unit, 1/50 of the hold capacitor
 xrtrim second_zero trim vss rppd w=0.5u l=226u ; 118 kohm, 10 uA only while the zero is set
-xrtrim_ground trim vss vss rppd w=1u l=6.5u ; 1.75 kohm, sets the step with xrtrim
+xrtrim_ground trim vss vss rppd w=1u l=13u ; 3.5 kohm, sets the step with xrtrim
 
 * Second stage, det side
 * Coupling: 10 units, 98 fF against 25 fF of gate, keeps 80 % of the first stage swing

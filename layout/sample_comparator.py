@@ -93,7 +93,7 @@ ANALOG_P = [
 
 # 118 kohm and 50 kohm as 8 and 4 segments of the schematic's length
 RESISTORS = [
-    ("r", 1, 1, 6.5, "vss", "trim"),
+    ("r", 1, 1, 13, "vss", "trim"),
     ("r", 8, 0.5, 28.25, "second_zero", "trim"),
     ("r", 4, 0.5, 24, "sample_n", "second_delay"),
 ]
