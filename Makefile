@@ -39,7 +39,7 @@ build/model/trivane_model.osdi: model/trivane_model.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# drawn blocks, from the kit's PCells, and the core's and bank's extracted netlists with their fingers merged
+# drawn blocks, from the kit's PCells, and their extracted netlists with the fingers merged
 layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
@@ -47,10 +47,13 @@ layout: deps
 	$(PYTHON) -m layout.sample_comparator build/gds/sample_comparator.gds
 	$(PYTHON) -m layout.env_detector build/gds/env_detector.gds
 	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
-	rm -f build/extracted/env_detector.spice
-	signoff extract layout/extract.toml lna_core cap_bank env_detector
+	rm -f build/extracted/env_detector.spice build/rf/env_detector.spice
+	rm -f build/extracted/sample_comparator.spice build/rf/sample_comparator.spice
+	signoff extract layout/extract.toml lna_core cap_bank env_detector sample_comparator
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice build/gds/lna_core.gds
 	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice build/gds/cap_bank.gds
+	$(PYTHON) -m layout.merge build/extracted/env_detector.spice build/rf/env_detector.spice build/gds/env_detector.gds
+	$(PYTHON) -m layout.merge build/extracted/sample_comparator.spice build/rf/sample_comparator.spice build/gds/sample_comparator.gds
 
 # the layout pictures in doc/
 layout-png: layout

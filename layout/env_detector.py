@@ -8,6 +8,9 @@ import gdstk
 
 from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL5, NWELL, TOPMETAL1, VIA1, device, label)
 
+# Our extracted netlist merges the follower's two fingers (layout/merge.py), as for the bank.
+MERGE_PARALLEL = True
+
 VIA = 0.19
 VIA_PITCH = 0.41
 

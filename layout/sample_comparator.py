@@ -12,6 +12,10 @@ from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWEL
 # Each row has a gate channel below it and a source and drain channel above it. Every
 # terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a
 # net found in more than one channel is joined by a Metal4 column near its terminals.
+# Our extracted netlist merges the split pairs' fingers and drops the shorted dummies
+# (layout/merge.py), because the calibrate transient evaluates every MOS at each 8 ps step.
+MERGE_PARALLEL = True
+
 DEVICE_GAP = 0.7
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
