@@ -16,7 +16,7 @@ vdet det_en 0 {vdd}
 vlow low 0 0
 
 * bias with its replica gate brought out
-xbias iref en det_en vbias replica_gate nbias vdd 0 lna_bias_loop
+xbias iref en det_en vbias replica_gate nbias vdd 0 lna_bias
 vinj replica_gate vbias dc 0 ac {vac}
 iinj 0 replica_gate dc 0 ac {iac}
 

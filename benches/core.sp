@@ -18,7 +18,7 @@ rsource emf in 50 noisy=0
 xlg in gate coil l=9.5n
 xls src 0 coil l=0.6n
 xcore gate src out vbias vdd 0 lna_core
-xbias iref en low vbias nbias vdd 0 lna_bias
+xbias iref en low vbias vbias nbias vdd 0 lna_bias
 
 * output tank and mixer input
 xld out vdd coil l=3.3n

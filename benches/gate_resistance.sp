@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
 vlow low 0 0
-xbias iref en low vbias_dc nbias vdd 0 lna_bias
+xbias iref en low vbias_dc vbias_dc nbias vdd 0 lna_bias
 
 * core alone, with M1's source and drain held at their bias
 * mid keeps the DC level that M2 gives it and is grounded for the signal.

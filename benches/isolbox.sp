@@ -15,7 +15,7 @@ rsource in 0 50
 xlg in gate coil l=9.5n
 xls src 0 coil l=0.6n
 xcore gate src out vbias vdd 0 lna_core
-xbias iref en low vbias nbias vdd 0 lna_bias
+xbias iref en low vbias vbias nbias vdd 0 lna_bias
 xld out vdd coil l=3.3n
 xrq out vdd 0 rppd w=2u l=4.5u
 xmixer out 0 cap_cmim w=7.5u l=7.5u

@@ -17,7 +17,7 @@ rsource emf rfin 50
 xlg rfin gate coil l=9.5n
 xls src 0 coil l=0.6n
 xcore gate src out vbias vdd 0 lna_core
-xbias iref en low vbias nbias vdd 0 lna_bias
+xbias iref en low vbias vbias nbias vdd 0 lna_bias
 
 * The drain sits on a source at vdd, so i(vout) is the short-circuit output
 * current. The second run drives the drain instead, for the output admittance.

@@ -8,7 +8,7 @@ iref vdd iref 100u
 ven en 0 {vdd}
 vdet_en det_en 0 {vdd}
 vlow low 0 0
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 * detector with the comparator as its load, input at the tank's rest level
 * Force is held high so the comparator's operating point does not rest on its wake latch.

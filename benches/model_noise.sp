@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
 vlow low 0 0
-xbias iref en en vbias nbias vdd 0 lna_bias
+xbias iref en en vbias vbias nbias vdd 0 lna_bias
 
 * comparator on, driven at its det pin
 * Force is held high, which closes the zero switch whatever state the operating

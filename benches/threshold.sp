@@ -33,7 +33,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 * controls as tune_ctrl drives them, 100 ps edges, rising clk edge n at n*50 ns
 * det_en rises at edge 2 and cmp_en at 2.5, force is high from 4.5 to 5.5, and arm k

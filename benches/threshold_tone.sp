@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
-xbias iref en en vbias nbias vdd 0 lna_bias
+xbias iref en en vbias vbias nbias vdd 0 lna_bias
 
 * tank swing, stepped up by 0.1 dB at 80 ns
 vamp amp 0 pwl(0 {tone_peak} 80n {tone_peak} 80.1n {tone_peak*1.0115795})

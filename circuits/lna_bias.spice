@@ -1,12 +1,8 @@
 * LNA bias, cascode replica of the core and the detector reference
 
-.subckt lna_bias iref en det_en vbias nbias vdd vss
-xloop iref en det_en vbias vbias nbias vdd vss lna_bias_loop
-.ends lna_bias
-
-* The replica gate is a port of its own so that a loop-gain bench can break the
-* replica loop at M1R's gate. lna_bias above ties it to vbias.
-.subckt lna_bias_loop iref en det_en vbias replica_gate nbias vdd vss
+* The replica gate is a port of its own, tied to vbias at the level above, so the
+* loop bench can break the replica loop at M1R's gate on the extracted cell too.
+.subckt lna_bias iref en det_en vbias replica_gate nbias vdd vss
 
 * enable logic
 * Minimum-length devices with the pmos twice the nmos width, because these
@@ -63,7 +59,4 @@ xup_pg pgate deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xmn nbias nbias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn_nb nbias detoff vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire load
-cwire_vbias vbias vss 10f
-cwire_nbias nbias vss 20f
-.ends lna_bias_loop
+.ends lna_bias

@@ -8,7 +8,7 @@ xls src vss coil l=0.6n
 
 * core and its bias
 xcore gate src out vbias vdd vss lna_core
-xbias iref en det_en vbias nbias vdd vss lna_bias
+xbias iref en det_en vbias vbias nbias vdd vss lna_bias
 
 * output tank
 * Rq sets the loaded Q near 5 and the gain near 24.5 dB at tt.

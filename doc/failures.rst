@@ -183,8 +183,9 @@ Block benches probing the bias loop's old node names
 ----------------------------------------------------
 Once lna_bias moved its replica into the inner subcircuit xloop, benches/blocks/lna_ac.sp and
 lna_nbias.sp still probed xbias.midr, xbias.xmn, xbias.xm1r and xbias.xmc, and stopped on an
-ngspice error at every corner (found by the crossings runs). The probes now name
-xbias.xloop.
+ngspice error at every corner (found by the crossings runs). The probes then named
+xbias.xloop. When lna_bias was drawn the loop went back into the one cell, with the replica
+gate as a port, and the probes name xbias again.
 
 Threshold staircase stopped by a decision between arm cycles
 ------------------------------------------------------------

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vsup_en en 0 {vdd}
 vsup_det det_en 0 {vdd}
 ib vdd iref 100u
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 * 50 ohm source
 * Rs is noiseless and its 290 K noise is added back in the NF formula, because
@@ -39,7 +39,7 @@ rbank out vdd {bank_q/(6.2831853*2.44e9*bank_c)}
 * It has its own supply and bias, so it adds nothing to idd or to the noise.
 vdd2 vdd2 0 {vdd}
 ib2 vdd2 iref2 100u
-xbias2 iref2 vdd2 vdd2 vbias2 nbias2 vdd2 0 lna_bias
+xbias2 iref2 vdd2 vdd2 vbias2 vbias2 nbias2 vdd2 0 lna_bias
 rs2 in2 0 50
 xlg2 in2 gate2 coil l={lg}
 xls2 src2 0 coil l={ls}
@@ -55,7 +55,7 @@ let idd_ma = -1000*i(vdd)
 let core_ma = 1000*(@n.xcore.xm1a.nsg13_lv_nmos[ids] + @n.xcore.xm1b.nsg13_lv_nmos[ids] + @n.xcore.xm1c.nsg13_lv_nmos[ids] + @n.xcore.xm1d.nsg13_lv_nmos[ids] + @n.xcore.xm1e.nsg13_lv_nmos[ids] + @n.xcore.xm1f.nsg13_lv_nmos[ids])
 let vbias_v = v(vbias)
 let vmid_v = v(xcore.mid)
-let vmidr_v = v(xbias.xloop.midr)
+let vmidr_v = v(xbias.midr)
 print idd_ma core_ma vbias_v vmid_v vmidr_v
 
 * gain, match and output capacitance

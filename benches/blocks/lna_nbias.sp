@@ -5,18 +5,18 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vdet det_en 0 {vdd}
 ib vdd iref 100u
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 .control
 set num_threads=1
 
 * enabled
 op
-let nbias_ua = 1e6*@n.xbias.xloop.xmn.nsg13_lv_nmos[ids]
+let nbias_ua = 1e6*@n.xbias.xmn.nsg13_lv_nmos[ids]
 let nbias_v = v(nbias)
 let vbias_v = v(vbias)
-let replica_ua = 1e6*@n.xbias.xloop.xm1r.nsg13_lv_nmos[ids]
-let copy_ua = 1e6*@n.xbias.xloop.xmc.nsg13_lv_nmos[ids]
+let replica_ua = 1e6*@n.xbias.xm1r.nsg13_lv_nmos[ids]
+let copy_ua = 1e6*@n.xbias.xmc.nsg13_lv_nmos[ids]
 let bias_ua = -1e6*i(vdd)
 print nbias_ua nbias_v vbias_v replica_ua copy_ua bias_ua
 

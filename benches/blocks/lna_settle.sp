@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 100p {vdd})
 vdet det_en 0 pwl(0 0 100p {vdd})
 ib vdd iref 100u
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 * quiet 50 ohm source and core
 rs in 0 50

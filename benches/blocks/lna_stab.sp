@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vsup_en en 0 {vdd}
 vsup_det det_en 0 {vdd}
 ib vdd iref 100u
-xbias iref en det_en vbias nbias vdd 0 lna_bias
+xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 
 * port 1 at the source, port 2 at out behind a DC block
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
