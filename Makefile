@@ -39,20 +39,24 @@ build/model/trivane_model.osdi: model/trivane_model.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# drawn blocks, from the kit's PCells, and lna_core's extracted netlist with its RF fingers merged
+# drawn blocks, from the kit's PCells, and their extracted netlists with the fingers merged
 layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
+	$(PYTHON) -m layout.lna_bias build/gds/lna_bias.gds
 	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
-	signoff extract layout/extract.toml lna_core cap_bank
+	rm -f build/extracted/lna_bias.spice build/rf/lna_bias.spice
+	signoff extract layout/extract.toml lna_core cap_bank lna_bias
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice build/gds/lna_core.gds
 	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice build/gds/cap_bank.gds
+	$(PYTHON) -m layout.merge build/extracted/lna_bias.spice build/rf/lna_bias.spice build/gds/lna_bias.gds
 
 # the layout pictures in doc/
 layout-png: layout
 	$(PYTHON) -m layout.png build/gds/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON) -m layout.png build/gds/cap_bank.gds doc/cap_bank_layout.png
+	$(PYTHON) -m layout.png build/gds/lna_bias.gds doc/lna_bias_layout.png
 
 gmid:
 	$(PYTHON) -m trivane.gmid --corner all

@@ -28,9 +28,10 @@ xinv_off_p detoff deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * M2R has its gate on vdd like the core cascode and M1R takes its gate from the
 * top drain, a wide-swing arrangement that needs only one VGS of headroom at
 * iref. It still works at 1.08 V and -40 C, and M1R then sees M1's own VDS.
-* M2R takes its body on midr, as M2 does in its isolated p-well.
-xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
-xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
+* M2R takes its body on midr, as M2 does in its isolated p-well, and both are
+* fingers of the core's RF cell with its RF model.
+xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
+xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
 
 * reference node filter
 * About 100 fF sets the dominant pole of the replica loop at the high-impedance
@@ -51,7 +52,9 @@ xdn_bias vbias enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 * narrow-width effects. The pmos mirror divides by 20 at 1.25 uA/um, L 1 um.
 xmc cdrain vbias vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 xsw_c pgate deton cdrain vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* The mirror is drawn as 20 separate 4 um fingers in one row around xmpo, so the
+* junctions are those of 20 unshared fingers.
+xmp pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=27.2p ad=27.2p ps=173.6u pd=173.6u
 xmpo nbias pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xup_pg pgate deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

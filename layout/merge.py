@@ -113,8 +113,9 @@ def merged_lines(device, fingers):
     rest = " ".join(f"{key}={text}" for key, text in shared.items())
     lines = []
     for index in range(device.cells):
+        suffix = chr(ord('a') + index) if device.cells > 1 else ""
         lines.append(
-            f"{device.name}{chr(ord('a') + index)} {device.drain} {device.gate} {device.source} {device.body} "
+            f"{device.name}{suffix} {device.drain} {device.gate} {device.source} {device.body} "
             f"{model} w={show(width, 'u')} l={length} ng={device.fingers} "
             f"ad={show(area[device.drain] / device.cells, 'p')} as={show(area[device.source] / device.cells, 'p')} "
             f"pd={show(perimeter[device.drain] / device.cells, 'u')} ps={show(perimeter[device.source] / device.cells, 'u')} "
@@ -157,13 +158,14 @@ def merge(text, devices):
     return "\n".join(out) + "\n"
 
 
-def merge_parallel(text):
+def merge_parallel(text, keep=()):
     """The netlist text with the fingers of each plain device merged into one device.
 
     Fingers that share model, width, length and all four nets are one device with ng
-    fingers, which the kit's model evaluates once instead of once a finger. A group whose
-    four nets are one node is a shorted dummy and is dropped, as LVS drops it. Every other
-    line is kept as Magic wrote it, and the merged device takes its first finger's place.
+    fingers, which the kit's model evaluates once instead of once a finger. A finger whose
+    four nets are one node is a shorted dummy and is dropped, as LVS drops it, RF or not.
+    Devices named in keep (the RF cells that merge() wrote) and every other line are kept
+    as written, and the merged device takes its first finger's place.
     """
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -178,6 +180,11 @@ def merge_parallel(text):
             kept.append(line)
             continue
         name, (drain, gate, source, body), model, parameters = found
+        if name in keep:
+            kept.append(line)
+            continue
+        if len({drain, gate, source, body}) == 1:
+            continue
         if "rfmode" in parameters:
             raise MergeError(f"{name}: an RF finger, which goes into its drawn cell instead")
         if int(value(parameters.get("ng", "1"), name)) != 1:
@@ -273,7 +280,13 @@ def main(arguments):
     except ImportError:
         raise MergeError(f"{name}: no layout module layout/{name}.py") from None
     devices = getattr(module, "RF_DEVICES", None)
-    if devices:
+    if devices and getattr(module, "MERGE_PARALLEL", False):
+        cells = merge(text, devices)
+        drawn = tuple(device.name for device in devices)
+        names = {line.split()[0] for line in cells.splitlines() if line.split() and line.split()[0].startswith(drawn)}
+        merged = merge_parallel(cells, keep=names).replace(
+            f"{name}, extracted by Magic", f"{name}, extracted by Magic, RF fingers and plain fingers merged")
+    elif devices:
         merged = merge(text, devices).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, RF fingers merged")
     elif getattr(module, "MERGE_PARALLEL", False):
         merged = merge_parallel(text).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, fingers merged")
