@@ -1,7 +1,6 @@
 Trivane M1 gate input resistance at 2.44 GHz, core alone
 .include header.spice
 .include cells.spice
-.include circuits/lna_bias.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

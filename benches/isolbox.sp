@@ -2,7 +2,6 @@ Trivane lna_core isolbox junctions from the kit's model at the core's operating 
 .include header.spice
 .include cells.spice
 .include circuits/coil.spice
-.include circuits/lna_bias.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

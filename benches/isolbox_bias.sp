@@ -2,7 +2,6 @@ Trivane lna_bias isolbox junctions from the kit's model at the replica's operati
 .include header.spice
 .include cells.spice
 .include circuits/coil.spice
-.include circuits/lna_bias.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

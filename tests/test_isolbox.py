@@ -155,3 +155,24 @@ def test_drawn_core_declares_its_isolbox():
     assert (box.pwell, box.nwell, box.substrate) == ("mid", "vdd", "vss")
     assert box.length == pytest.approx(ISOLBOX_INNER[2] - ISOLBOX_INNER[0] + 2 * NWELL_RING)
     assert box.width == pytest.approx(ISOLBOX_INNER[3] - ISOLBOX_INNER[1] + 2 * NWELL_RING)
+
+
+def test_drawn_bias_declares_its_isolbox():
+    from layout import lna_bias
+
+    (box,) = lna_bias.ISOLBOXES
+    assert (box.pwell, box.nwell, box.substrate) == ("midr", "vdd", "vss")
+    inner = lna_bias.ISOLBOX_INNER
+    assert box.length == pytest.approx(inner[2] - inner[0] + 2 * NWELL_RING)
+    assert box.width == pytest.approx(inner[3] - inner[1] + 2 * NWELL_RING)
+    # M2R's cell sits inside the p-well with the core's 1 um and 0.8 um margins
+    assert inner[0] == pytest.approx(-1.0) and inner[2] == pytest.approx(5.61 + 1.0)
+    assert inner[1] == pytest.approx(lna_bias.M2R_Y - 0.8)
+
+
+def test_bias_table_has_every_corner_of_the_bias():
+    corners = read_bias("lna_bias")
+    assert sorted(corners) == ["fast_cold", "slow_cold", "slow_hot", "tt"]
+    for point in corners.values():
+        # midr lies between the rails, so both junctions are reversed
+        assert 0 < point["midr"] < point["vdd"]

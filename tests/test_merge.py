@@ -4,6 +4,7 @@ import gdstk
 import pytest
 
 from layout.isolbox import Isolbox
+from layout.lna_bias import ISOLBOXES as BIAS_ISOLBOXES
 from layout.lna_core import ISOLBOXES, RF_DEVICES, RfDevice
 from layout.merge import MergeError, add_isolboxes, main, merge, merge_parallel
 
@@ -30,14 +31,15 @@ def number(text):
 
 def test_fingers_become_the_drawn_cells():
     devices = mos_lines(merge(FINGERS, DEVICES))
-    assert sorted(devices) == ["X8", "xm1a", "xm1b", "xm2a"]
-    for name, nets in (("xm1a", "mid g1 src vss"), ("xm1b", "mid g1 src vss"), ("xm2a", "out vdd mid mid")):
+    # a device drawn as one cell keeps its own name, without a cell letter
+    assert sorted(devices) == ["X8", "xm1a", "xm1b", "xm2"]
+    for name, nets in (("xm1a", "mid g1 src vss"), ("xm1b", "mid g1 src vss"), ("xm2", "out vdd mid mid")):
         assert " ".join(devices[name].split()[1:5]) == nets
         assert parameters(devices[name])["rfmode"] == "1"
     assert parameters(devices["xm1a"])["ng"] == "2"
     assert number(parameters(devices["xm1a"])["w"]) == pytest.approx(6.66e-6)
-    assert parameters(devices["xm2a"])["ng"] == "3"
-    assert number(parameters(devices["xm2a"])["w"]) == pytest.approx(9.99e-6)
+    assert parameters(devices["xm2"])["ng"] == "3"
+    assert number(parameters(devices["xm2"])["w"]) == pytest.approx(9.99e-6)
     assert parameters(devices["xm1a"])["pre_layout"] == "0"
 
 
@@ -220,3 +222,82 @@ def test_parallel_merge_refuses_rf_and_garbled_fingers():
         merge_parallel(PARALLEL.replace("as=3p ps=7u w=5.25u l=0.13u pre_layout=0", "as=3p ps=7u w=5.25u l=0.13u pre_layout=1"))
     with pytest.raises(MergeError, match="no .ends"):
         merge_parallel(PARALLEL.replace(".ends cap_bank", ""))
+
+
+BIAS = (CASES / "merge_bias.spice").read_text()
+
+
+def mos_devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if re.search(r"sg13_lv_[np]mos", line)}
+
+
+def drawn_bias(tmp_path, boxes=BIAS_ISOLBOXES):
+    source = tmp_path / "magic.spice"
+    source.write_text(BIAS)
+    library = gdstk.Library()
+    top = library.new_cell("lna_bias")
+    for box in boxes:
+        top.add(gdstk.rectangle((0, 0), (box.length, box.width), layer=99, datatype=31))
+        top.add(gdstk.rectangle((1, 1), (box.length - 1, box.width - 1), layer=32, datatype=0))
+    library.write_gds(str(tmp_path / "lna_bias.gds"))
+    return source, tmp_path / "rf" / "lna_bias.spice", tmp_path / "lna_bias.gds"
+
+
+def test_bias_merges_its_replica_and_its_plain_fingers(tmp_path):
+    source, target, layout = drawn_bias(tmp_path)
+    assert main([str(source), str(target), str(layout)]) == 0
+    merged = target.read_text()
+    devices = mos_devices(merged)
+    assert sorted(devices) == ["X2", "X6", "xm1r", "xm2r"]
+    assert " ".join(devices["xm1r"].split()[1:5]) == "midr replica_gate vss vss"
+    assert " ".join(devices["xm2r"].split()[1:5]) == "iref vdd midr midr"
+    for name in ("xm1r", "xm2r"):
+        assert parameters(devices[name])["ng"] == "1"
+        assert parameters(devices[name])["rfmode"] == "1"
+    # the replica keeps its own junctions, not the dummy's share of the guard ring
+    assert number(parameters(devices["xm1r"])["as"]) == pytest.approx(1.1e-12)
+    assert number(parameters(devices["xm2r"])["ad"]) == pytest.approx(0.9e-12)
+
+    # The mirror's three diode fingers become one device, X7 written the other way round,
+    # so pgate holds 1 + 3 + 6 pF and vdd 2 + 4 + 5 pF. The output finger stays apart
+    # and both shorted dummies go.
+    mirror = parameters(devices["X2"])
+    assert mirror["ng"] == "3" and number(mirror["w"]) == pytest.approx(12e-6)
+    assert number(mirror["ad"]) == pytest.approx(10e-12) and number(mirror["as"]) == pytest.approx(11e-12)
+    assert parameters(devices["X6"])["ng"] == "1"
+    assert not re.search(r"^X[13570] ", merged, re.MULTILINE)
+    for line in ("X8 iref vss cap_cmim l=8u w=8u", "Cw0 iref vss 3e-15"):
+        assert line in merged.splitlines()
+
+
+def test_bias_carries_m2r_isolbox_junctions(tmp_path):
+    # The kit's isolbox of 9.71 x 7.02 um at the bias table's levels reads 36.6 fF from
+    # midr to vdd at tt and 18.2 fF from vdd to the substrate, a little more at slow_hot.
+    source, target, layout = drawn_bias(tmp_path)
+    main([str(source), str(target), str(layout)])
+    lines = target.read_text().splitlines()
+    capacitors = {line.split()[0]: line.split()[1:] for line in lines if line.lower().startswith("cisolbox")}
+    assert capacitors == {"Cisolbox_m2r_pwell": ["midr", "vdd", "38f"], "Cisolbox_m2r_substrate": ["vdd", "vss", "19f"]}
+    assert lines.index("Cisolbox_m2r_substrate vdd vss 19f") < lines.index(".ends lna_bias")
+
+
+def test_bias_without_its_isolbox_drawn_or_with_a_finger_missing_fails(tmp_path):
+    source, target, layout = drawn_bias(tmp_path, boxes=())
+    with pytest.raises(MergeError, match="declares m2r, which it does not draw"):
+        main([str(source), str(target), str(layout)])
+    source, target, layout = drawn_bias(tmp_path)
+    source.write_text(BIAS.replace("X5 iref vdd midr midr", "X5 iref vdd midr vss"))
+    with pytest.raises(MergeError, match="no finger of xm2r"):
+        main([str(source), str(target), str(layout)])
+    assert not target.exists()
+
+
+def test_kept_devices_and_shorted_rf_dummies_in_the_parallel_merge():
+    text = ".subckt cell a b vss\n" \
+           "xm1r a b vss vss sg13_lv_nmos w=3.33u l=0.13u ng=1 ad=1p as=1p pd=7u ps=7u rfmode=1\n" \
+           "X1 vss vss vss vss sg13_lv_nmos ad=1p pd=7u as=1p ps=7u w=3.33u l=0.13u rfmode=1\n" \
+           ".ends cell\n"
+    merged = merge_parallel(text, keep={"xm1r"})
+    assert "xm1r a b vss vss" in merged and "X1 " not in merged
+    with pytest.raises(MergeError, match="RF finger"):
+        merge_parallel(text)

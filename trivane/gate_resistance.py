@@ -54,7 +54,7 @@ def main():
     started = time.time()
 
     deck_text = (root / DECK).read_text()
-    text = "\n".join([(run_folder / "cells.spice").read_text(), (root / "circuits/lna_bias.spice").read_text()])
+    text = (run_folder / "cells.spice").read_text()
     devices = input_devices(text, deck_text)
     (run_folder / "gate_resistance_probes.spice").write_text(probe_deck(devices))
     figures = finish(start(root / DECK, run_folder, "gate_resistance.log"))
