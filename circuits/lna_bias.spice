@@ -48,7 +48,7 @@ xtg_p iref enb vbias vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xdn_bias vbias enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * detector reference, 5 uA
-* The copy is an exact M1R at 100 uA, because a 1 um copy ran 20 % low from
+* The copy has M1R's size at 100 uA, because a 1 um copy ran 20 % low from
 * narrow-width effects. The pmos mirror divides by 20 at 1.25 uA/um, L 1 um.
 xmc cdrain vbias vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 xsw_c pgate deton cdrain vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -44,10 +44,16 @@ DUMMY_COLUMN = (RF_PITCH + GATE_VIA_RIGHT - 0.015, RF_PITCH + 5.61 + 0.6)
 M2R_COLUMNS = ((-0.6, GATE_VIA_LEFT + 0.205), (GATE_VIA_RIGHT - 0.015, 5.61 + 0.6))
 RF_VDD_RISER = (-1.9, -1.5)
 
-# Small devices in one sequence of columns, nmos below the channel and pmos above it.
+# Small devices in one sequence of columns, nmos below the channel and pmos above it,
+# the devices on vbias first so that vbias runs short to its port beside the replica.
 # Each takes (name, kind, w, l, drain, gate, source); a source or drain on a rail is strapped
 # on Metal1, every other terminal rises on Metal2 to its net's Metal3 track.
 SMALL = [
+    ("xtg_n", "nmos", 1.0, 0.13, "iref", "enp", "vbias"),
+    ("xtg_p", "pmos", 2.0, 0.13, "iref", "enb", "vbias"),
+    ("xdn_bias", "nmos", 1.0, 0.13, "vbias", "enb", "vss"),
+    ("xmc", "nmos", 3.333, 0.13, "cdrain", "vbias", "vss"),
+    ("xup_ref", "pmos", 2.0, 0.13, "iref", "enp", "vdd"),
     ("xinv_en_n", "nmos", 0.5, 0.13, "enb", "en", "vss"),
     ("xinv_en_p", "pmos", 1.0, 0.13, "enb", "en", "vdd"),
     ("xbuf_en_n", "nmos", 0.5, 0.13, "enp", "enb", "vss"),
@@ -60,11 +66,6 @@ SMALL = [
     ("xnor_p2", "pmos", 2.0, 0.13, "deton", "detb", "nor_mid"),
     ("xinv_off_n", "nmos", 0.5, 0.13, "detoff", "deton", "vss"),
     ("xinv_off_p", "pmos", 1.0, 0.13, "detoff", "deton", "vdd"),
-    ("xup_ref", "pmos", 2.0, 0.13, "iref", "enp", "vdd"),
-    ("xtg_n", "nmos", 1.0, 0.13, "iref", "enp", "vbias"),
-    ("xtg_p", "pmos", 2.0, 0.13, "iref", "enb", "vbias"),
-    ("xdn_bias", "nmos", 1.0, 0.13, "vbias", "enb", "vss"),
-    ("xmc", "nmos", 3.333, 0.13, "cdrain", "vbias", "vss"),
     ("xsw_c", "nmos", 4.0, 0.13, "pgate", "deton", "cdrain"),
     ("xup_pg", "pmos", 1.0, 0.13, "pgate", "deton", "vdd"),
 ]
