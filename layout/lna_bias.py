@@ -123,8 +123,8 @@ class Column:
     kind: str
     x: float
     y: float
-    width: float
-    height: float
+    channel_width: float
+    channel_length: float
     drain: str
     gate: str
     source: str
@@ -145,9 +145,9 @@ def diffusion_width(length):
 def columns():
     """Every small device and mirror finger with its lower left corner."""
     placed, x = [], SMALL_X
-    for name, kind, width, length, drain, gate, source in SMALL + MIRROR + NBIAS_SINK:
+    for name, kind, channel_width, length, drain, gate, source in SMALL + MIRROR + NBIAS_SINK:
         y = NMOS_Y if kind == "nmos" else PMOS_Y
-        placed.append(Column(name, kind, x, y, width, length, drain, gate, source))
+        placed.append(Column(name, kind, x, y, channel_width, length, drain, gate, source))
         x += diffusion_width(length) + 0.55 + COLUMN_GAP
     return placed
 
@@ -163,13 +163,13 @@ def stub(cell, x, y_from, net, spans):
 
 
 def small_device(cell, parts, column, spans):
-    width = diffusion_width(column.height)
-    top = math.ceil(round((column.y + column.width) / GRID, 6)) * GRID
+    diffusion = diffusion_width(column.channel_length)
+    top = math.ceil(round((column.y + column.channel_width) / GRID, 6)) * GRID
     nmos = column.kind == "nmos"
-    place(cell, parts[(column.kind, column.width, column.height)], column.x, column.y)
+    place(cell, parts[(column.kind, column.channel_width, column.channel_length)], column.x, column.y)
 
     # gate: poly out past the diffusion, contacted left of the column
-    gate_left, gate_right = column.x + 0.34, column.x + 0.34 + column.height
+    gate_left, gate_right = column.x + 0.34, column.x + 0.34 + column.channel_length
     pad = (top + 0.3, top + 0.6) if nmos else (column.y - 0.6, column.y - 0.3)
     rect(cell, GATPOLY, gate_left, min(pad[0], top), gate_right, max(pad[1], column.y))
     gate_x, gate_y = column.x + GATE_STUB_X, sum(pad) / 2
@@ -185,8 +185,8 @@ def small_device(cell, parts, column, spans):
         stub(cell, gate_x, gate_y, column.gate, spans)
 
     # source on the left strip, drain on the right
-    middle = round((column.y + column.width / 2) / GRID) * GRID
-    for net, strip in ((column.source, 0.15), (column.drain, width - 0.15)):
+    middle = round((column.y + column.channel_width / 2) / GRID) * GRID
+    for net, strip in ((column.source, 0.15), (column.drain, diffusion - 0.15)):
         x = column.x + strip
         if net in RAILS:
             rail = VDD_RAIL if net == "vdd" else VSS_RAIL
@@ -281,13 +281,13 @@ def build():
              "cref": device("cmim", "lna_bias_cref", w=f"{CREF_SIDE:g}u", l=f"{CREF_SIDE:g}u")}
     placed = columns()
     for column in placed:
-        key = (column.kind, column.width, column.height)
+        key = (column.kind, column.channel_width, column.channel_length)
         if key not in parts:
-            name = f"lna_bias_{column.kind}_{column.width:g}_{column.height:g}".replace(".", "p")
-            parts[key] = device(column.kind, name, w=f"{column.width:g}u", l=f"{column.height:g}u", ng=1)
+            name = f"lna_bias_{column.kind}_{column.channel_width:g}_{column.channel_length:g}".replace(".", "p")
+            parts[key] = device(column.kind, name, w=f"{column.channel_width:g}u", l=f"{column.channel_length:g}u", ng=1)
             for text in list(parts[key].labels):
                 parts[key].remove(text)
-    right_end = placed[-1].x + diffusion_width(placed[-1].height) + 1.0
+    right_end = placed[-1].x + diffusion_width(placed[-1].channel_length) + 1.0
     ring_right = right_end + 1.0
     tie_side = device("ptap1", "lna_bias_tie_side", w=f"{TIE_WIDTH}u", l=f"{RING_TOP + TIE_WIDTH - RING_BOTTOM:.2f}u")
     tie_span = device("ptap1", "lna_bias_tie_span", w=f"{ring_right - RING_LEFT - TIE_WIDTH - 2 * TIE_GAP:.2f}u",
