@@ -44,14 +44,14 @@ layout: deps
 	mkdir -p build/gds
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.cap_bank build/gds/cap_bank.gds
-	$(PYTHON) -m layout.sample_comparator build/gds/sample_comparator.gds
+	$(PYTHON) -m layout.lna_bias build/gds/lna_bias.gds
 	$(PYTHON) -m layout.env_detector build/gds/env_detector.gds
-	rm -f build/extracted/lna_core.spice build/rf/lna_core.spice build/extracted/cap_bank.spice build/rf/cap_bank.spice
-	rm -f build/extracted/env_detector.spice build/rf/env_detector.spice
-	rm -f build/extracted/sample_comparator.spice build/rf/sample_comparator.spice
-	signoff extract layout/extract.toml lna_core cap_bank env_detector sample_comparator
+	$(PYTHON) -m layout.sample_comparator build/gds/sample_comparator.gds
+	rm -f build/extracted/*.spice build/rf/*.spice
+	signoff extract layout/extract.toml lna_core cap_bank lna_bias env_detector sample_comparator
 	$(PYTHON) -m layout.merge build/extracted/lna_core.spice build/rf/lna_core.spice build/gds/lna_core.gds
 	$(PYTHON) -m layout.merge build/extracted/cap_bank.spice build/rf/cap_bank.spice build/gds/cap_bank.gds
+	$(PYTHON) -m layout.merge build/extracted/lna_bias.spice build/rf/lna_bias.spice build/gds/lna_bias.gds
 	$(PYTHON) -m layout.merge build/extracted/env_detector.spice build/rf/env_detector.spice build/gds/env_detector.gds
 	$(PYTHON) -m layout.merge build/extracted/sample_comparator.spice build/rf/sample_comparator.spice build/gds/sample_comparator.gds
 
@@ -59,8 +59,9 @@ layout: deps
 layout-png: layout
 	$(PYTHON) -m layout.png build/gds/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON) -m layout.png build/gds/cap_bank.gds doc/cap_bank_layout.png
-	$(PYTHON) -m layout.png build/gds/sample_comparator.gds doc/sample_comparator_layout.png
+	$(PYTHON) -m layout.png build/gds/lna_bias.gds doc/lna_bias_layout.png
 	$(PYTHON) -m layout.png build/gds/env_detector.gds doc/env_detector_layout.png
+	$(PYTHON) -m layout.png build/gds/sample_comparator.gds doc/sample_comparator_layout.png
 
 gmid:
 	$(PYTHON) -m trivane.gmid --corner all

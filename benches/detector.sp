@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
-xbias iref en en vbias nbias vdd 0 lna_bias
+xbias iref en en vbias vbias nbias vdd 0 lna_bias
 
 * Tank swing at the tuned code, 1 dB up at rise_at and back at fall_at, each step a tanh of
 * about 100 ps. A PWL's corner on the 8 ps grid stopped the run on a 1e-23 s step at 125 ns.

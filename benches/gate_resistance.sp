@@ -1,14 +1,13 @@
 Trivane M1 gate input resistance at 2.44 GHz, core alone
 .include header.spice
 .include cells.spice
-.include circuits/lna_bias.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 ven en 0 {vdd}
 vlow low 0 0
-xbias iref en low vbias_dc nbias vdd 0 lna_bias
+xbias iref en low vbias_dc vbias_dc nbias vdd 0 lna_bias
 
 * core alone, with M1's source and drain held at their bias
 * mid keeps the DC level that M2 gives it and is grounded for the signal.

@@ -1,12 +1,8 @@
 * LNA bias, cascode replica of the core and the detector reference
 
-.subckt lna_bias iref en det_en vbias nbias vdd vss
-xloop iref en det_en vbias vbias nbias vdd vss lna_bias_loop
-.ends lna_bias
-
-* The replica gate is a port of its own so that a loop-gain bench can break the
-* replica loop at M1R's gate. lna_bias above ties it to vbias.
-.subckt lna_bias_loop iref en det_en vbias replica_gate nbias vdd vss
+* The replica gate is a port of its own, tied to vbias at the level above, so the
+* loop bench can break the replica loop at M1R's gate on the extracted cell too.
+.subckt lna_bias iref en det_en vbias replica_gate nbias vdd vss
 
 * enable logic
 * Minimum-length devices with the pmos twice the nmos width, because these
@@ -32,9 +28,10 @@ xinv_off_p detoff deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * M2R has its gate on vdd like the core cascode and M1R takes its gate from the
 * top drain, a wide-swing arrangement that needs only one VGS of headroom at
 * iref. It still works at 1.08 V and -40 C, and M1R then sees M1's own VDS.
-* M2R takes its body on midr, as M2 does in its isolated p-well.
-xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
-xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
+* M2R takes its body on midr, as M2 does in its isolated p-well, and both are
+* fingers of the core's RF cell with its RF model.
+xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
+xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
 
 * reference node filter
 * About 100 fF sets the dominant pole of the replica loop at the high-impedance
@@ -51,11 +48,13 @@ xtg_p iref enb vbias vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xdn_bias vbias enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * detector reference, 5 uA
-* The copy is an exact M1R at 100 uA, because a 1 um copy ran 20 % low from
+* The copy has M1R's size at 100 uA, because a 1 um copy ran 20 % low from
 * narrow-width effects. The pmos mirror divides by 20 at 1.25 uA/um, L 1 um.
 xmc cdrain vbias vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 xsw_c pgate deton cdrain vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* The mirror is drawn as 20 separate 4 um fingers in one row around xmpo, so the
+* junctions are those of 20 unshared fingers.
+xmp pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=27.2p ad=27.2p ps=173.6u pd=173.6u
 xmpo nbias pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xup_pg pgate deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -63,7 +62,4 @@ xup_pg pgate deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xmn nbias nbias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn_nb nbias detoff vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire load
-cwire_vbias vbias vss 10f
-cwire_nbias nbias vss 20f
-.ends lna_bias_loop
+.ends lna_bias
