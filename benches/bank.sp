@@ -2,9 +2,6 @@
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
 
-* Blocks that are not drawn come from their schematics
-.include circuits/lna_bias.spice
-
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u

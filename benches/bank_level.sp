@@ -3,7 +3,6 @@
 .include cells.spice
 .include circuits/coil.spice
 .include circuits/trivane_rf.spice
-.include circuits/lna_bias.spice
 .include bank_level_pins.spice
 
 * supply and reference

@@ -1,6 +1,5 @@
 Trivane lna_bias supply current with the core it biases
 .include circuits/coil.spice
-.include circuits/lna_bias.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

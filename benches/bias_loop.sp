@@ -1,6 +1,5 @@
 LNA bias replica loop, phase margin and unity-gain frequency
 .include circuits/coil.spice
-.include circuits/lna_bias.spice
 
 * Middlebrook double injection at M1R's gate. The replica loop is broken between
 * vbias and replica_gate by a 0 V source (voltage injection) and a 0 A source

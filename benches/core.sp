@@ -1,6 +1,5 @@
 Trivane core noise figure at 2.44 GHz with its coils, bias, tank and bank
 .include circuits/coil.spice
-.include circuits/lna_bias.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
