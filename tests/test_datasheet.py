@@ -56,8 +56,12 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 def test_model_table_known_rows_and_bad_tables(tmp_path):
     model, circuit = datasheet.model_table(CASES / "datasheet_model.log")
     assert len(model) == 16
-    assert model[0] == 22.114 and circuit[0] == 22.115
-    assert model[15] == 21.735 and circuit[15] == 21.728
+    assert model[0] == 22.349 and circuit[0] == 22.349
+    assert model[15] == 21.816 and circuit[15] == 21.816
+    model, circuit = datasheet.model_table(CASES / "datasheet_model.log", "2.402")
+    assert model[0] == 21.793 and model[15] == 22.596
+    with pytest.raises(DataError):
+        datasheet.model_table(CASES / "datasheet_model.log", "2.450")
     with pytest.raises(DataError):
         datasheet.model_table(CASES / "datasheet_model_short.log")
     with pytest.raises(DataError):

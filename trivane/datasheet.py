@@ -211,24 +211,31 @@ def plot_threshold(plt, values, out):
     save(fig, out / "threshold.png")
 
 
-def model_table(path):
-    """Model and transistor gain of each code, from the table that the model bench prints."""
+def model_table(path, frequency="2.440"):
+    """Model and transistor gain of each code at one frequency (GHz, as printed), from the
+    table that the model bench prints."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: no such log")
     lines = path.read_text(errors="replace").splitlines()
     try:
-        start = next(index for index, line in enumerate(lines) if line.split()[:3] == ["code", "model_db", "circuit_db"])
+        start = next(index for index, line in enumerate(lines) if line.split()[:1] == ["code"]
+                     and any(word.startswith("model_") for word in line.split()))
     except StopIteration:
         raise DataError(f"{path}: no model table") from None
+    header = lines[start].split()
+    columns = (f"model_{frequency}", f"circuit_{frequency}")
+    if any(column not in header for column in columns):
+        raise DataError(f"{path}: the model table has no column at {frequency} GHz")
+    model_column, circuit_column = (header.index(column) for column in columns)
     model, circuit = [], []
     for code, line in enumerate(lines[start + 1:start + 1 + CODES]):
         parts = line.split()
         try:
-            if len(parts) != 4 or int(parts[0]) != code:
+            if len(parts) != len(header) or int(parts[0]) != code:
                 raise ValueError
-            model.append(float(parts[1]))
-            circuit.append(float(parts[2]))
+            model.append(float(parts[model_column]))
+            circuit.append(float(parts[circuit_column]))
         except ValueError:
             raise DataError(f"{path}: unparsed model table line {line!r}") from None
     if len(model) != CODES:
