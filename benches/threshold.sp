@@ -3,7 +3,10 @@
 .include cells.spice
 .include threshold_stair.spice
 * KLU and a tenfold tighter reltol: the enable and bias nodes stopped on a 1e-22 s step at clock edges in some mismatch samples
-.option method=trap klu reltol=1e-4
+* 1 Tohm from every node to ground: KLU found the drawn comparator's operating point singular at
+* slow_cold and ngspice fell back to a transient one. It leaks the 0.5 pF hold node with a 0.5 s
+* time constant, a few uV over the staircase.
+.option method=trap klu reltol=1e-4 rshunt=1e12
 
 * The detector is driven at its input by a DC staircase with no tone, so the
 * time step follows the 100 ps edges. det then reaches the comparator through
@@ -13,25 +16,25 @@
 .param win_db=0.4
 .csparam tone_level={det_target}
 
-* Steps in dB of the tone above the held level, 0.005 dB apart up to 0.04 dB, so the
-* bracket's losing edge can be judged against 0.02 dB. Measured against the held level,
+* Steps in dB of the tone above the held level, 0.01 dB apart up to 0.08 dB, so each
+* bracket edge is judged within 0.01 dB of the threshold. Measured against the held level,
 * the steps read 0.003 to 0.02 dB above these, depending on the corner.
 .param level0={vdd+xlevel}
 .param level1={vdd+xlevel+win_db*dv_per_db/gain}
 .param level2={vdd+xlevel+(win_db+0)*dv_per_db/gain}
-.param level3={vdd+xlevel+(win_db+0.005)*dv_per_db/gain}
-.param level4={vdd+xlevel+(win_db+0.01)*dv_per_db/gain}
-.param level5={vdd+xlevel+(win_db+0.015)*dv_per_db/gain}
-.param level6={vdd+xlevel+(win_db+0.02)*dv_per_db/gain}
-.param level7={vdd+xlevel+(win_db+0.025)*dv_per_db/gain}
-.param level8={vdd+xlevel+(win_db+0.03)*dv_per_db/gain}
-.param level9={vdd+xlevel+(win_db+0.035)*dv_per_db/gain}
-.param level10={vdd+xlevel+(win_db+0.04)*dv_per_db/gain}
-.param level11={vdd+xlevel+(win_db+0.05)*dv_per_db/gain}
-.param level12={vdd+xlevel+(win_db+0.065)*dv_per_db/gain}
-.param level13={vdd+xlevel+(win_db+0.08)*dv_per_db/gain}
-.param level14={vdd+xlevel+(win_db+0.1)*dv_per_db/gain}
-.param level15={vdd+xlevel+(win_db+0.125)*dv_per_db/gain}
+.param level3={vdd+xlevel+(win_db+0.01)*dv_per_db/gain}
+.param level4={vdd+xlevel+(win_db+0.02)*dv_per_db/gain}
+.param level5={vdd+xlevel+(win_db+0.03)*dv_per_db/gain}
+.param level6={vdd+xlevel+(win_db+0.04)*dv_per_db/gain}
+.param level7={vdd+xlevel+(win_db+0.05)*dv_per_db/gain}
+.param level8={vdd+xlevel+(win_db+0.06)*dv_per_db/gain}
+.param level9={vdd+xlevel+(win_db+0.07)*dv_per_db/gain}
+.param level10={vdd+xlevel+(win_db+0.08)*dv_per_db/gain}
+.param level11={vdd+xlevel+(win_db+0.095)*dv_per_db/gain}
+.param level12={vdd+xlevel+(win_db+0.11)*dv_per_db/gain}
+.param level13={vdd+xlevel+(win_db+0.125)*dv_per_db/gain}
+.param level14={vdd+xlevel+(win_db+0.2)*dv_per_db/gain}
+.param level15={vdd+xlevel+(win_db+0.3)*dv_per_db/gain}
 
 * supply and the blocks' own bias
 vdd vdd 0 {vdd}
@@ -45,9 +48,7 @@ xbias iref en det_en vbias vbias nbias vdd 0 lna_bias
 vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n)
 rclock clock_source clk 100
 vdetector_enable det_en 0 pwl(0 {enable_start} 100.5n {enable_start} 100.6n {vdd})
-* The comparator stays off in the operating points that set det's level. It draws no DC
-* from det, and with it on its wake and SR latches could rest metastable at slow_cold.
-vcomparator_enable cmp_en 0 pwl(0 0 125.5n 0 125.6n {vdd})
+vcomparator_enable cmp_en 0 pwl(0 {enable_start} 125.5n {enable_start} 125.6n {vdd})
 vforce force 0 pwl(0 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
 varm arm 0 pulse(0 {vdd} 325n 100p 100p 49.9n 100n 15)
 
