@@ -29,9 +29,11 @@ xinv_off_p detoff deton vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * top drain, a wide-swing arrangement that needs only one VGS of headroom at
 * iref. It still works at 1.08 V and -40 C, and M1R then sees M1's own VDS.
 * M2R takes its body on midr, as M2 does in its isolated p-well, and both are
-* fingers of the core's RF cell with its RF model.
-xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
-xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u rfmode=1
+* fingers of the core's RF cell. They carry DC only and take the plain model, which
+* gives the same DC as the RF model, because with the RF model's gate and substrate
+* nodes KLU found the whole circuit's operating point singular at the slow corners.
+xm2r iref vdd midr midr sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
+xm1r midr replica_gate vss vss sg13_lv_nmos w=3.333u l=0.13u as=1.133p ad=1.133p ps=7.346u pd=7.346u
 
 * reference node filter
 * About 100 fF sets the dominant pole of the replica loop at the high-impedance

@@ -14,9 +14,11 @@ from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, TOPMETAL1, VI
 
 # Read by layout.merge: Magic's replica fingers become these devices, the plain fingers
 # are merged by nets and the shorted dummies dropped
+# The replica carries DC only, so it takes the plain model: with the RF model's gate and
+# substrate nodes KLU found the whole circuit's operating point singular at the slow corners.
 RF_DEVICES = (
-    RfDevice("xm1r", drain="midr", gate="replica_gate", source="vss", body="vss", cells=1, fingers=1),
-    RfDevice("xm2r", drain="iref", gate="vdd", source="midr", body="midr", cells=1, fingers=1),
+    RfDevice("xm1r", drain="midr", gate="replica_gate", source="vss", body="vss", cells=1, fingers=1, rfmode=0),
+    RfDevice("xm2r", drain="iref", gate="vdd", source="midr", body="midr", cells=1, fingers=1, rfmode=0),
 )
 MERGE_PARALLEL = True
 

@@ -23,6 +23,7 @@ class RfDevice:
     body: str
     cells: int
     fingers: int
+    rfmode: int = 1
 
 
 CELLS = 6

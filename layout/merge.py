@@ -119,7 +119,7 @@ def merged_lines(device, fingers):
             f"{model} w={show(width, 'u')} l={length} ng={device.fingers} "
             f"ad={show(area[device.drain] / device.cells, 'p')} as={show(area[device.source] / device.cells, 'p')} "
             f"pd={show(perimeter[device.drain] / device.cells, 'u')} ps={show(perimeter[device.source] / device.cells, 'u')} "
-            f"{rest + ' ' if rest else ''}rfmode=1")
+            f"{rest}{' rfmode=1' if device.rfmode else ''}".rstrip())
     return lines
 
 

@@ -253,7 +253,7 @@ def test_bias_merges_its_replica_and_its_plain_fingers(tmp_path):
     assert " ".join(devices["xm2r"].split()[1:5]) == "iref vdd midr midr"
     for name in ("xm1r", "xm2r"):
         assert parameters(devices[name])["ng"] == "1"
-        assert parameters(devices[name])["rfmode"] == "1"
+        assert "rfmode" not in parameters(devices[name])
     # the replica keeps its own junctions, not the dummy's share of the guard ring
     assert number(parameters(devices["xm1r"])["as"]) == pytest.approx(1.1e-12)
     assert number(parameters(devices["xm2r"])["ad"]) == pytest.approx(0.9e-12)
