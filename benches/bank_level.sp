@@ -21,7 +21,9 @@ vlow low 0 0
 
 xrf rfin out iref en det_en cmp_en b0 b1 b2 b3 low low low better vdd 0 trivane_rf
 
-.option method=gear reltol=1e-4 abstol=1e-10 klu
+* 1 Tohm from every node to ground, because with the drawn blocks KLU found the operating
+* point singular at slow_cold (at vbias) and ngspice fell back to a transient one
+.option method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e12
 .control
 set num_threads=1
 tran 0.1n 1.9u 0 1n

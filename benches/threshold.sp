@@ -3,7 +3,10 @@
 .include cells.spice
 .include threshold_stair.spice
 * KLU and a tenfold tighter reltol: the enable and bias nodes stopped on a 1e-22 s step at clock edges in some mismatch samples
-.option method=trap klu reltol=1e-4
+* 1 Tohm from every node to ground, because with the drawn blocks KLU found the operating
+* point singular at slow_cold and ngspice fell back to a transient one. It leaks the 0.5 pF
+* hold node with a 0.5 s time constant, a few uV over the staircase.
+.option method=trap klu reltol=1e-4 rshunt=1e12
 
 * The detector is driven at its input by a DC staircase with no tone, so the
 * time step follows the 100 ps edges. det then reaches the comparator through
