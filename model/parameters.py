@@ -1,4 +1,4 @@
-"""Parameters of the Verilog-A gain and comparator model, from the block runs' logs."""
+"""Parameters of the Verilog-A gain and comparator model, from the model bench's logs."""
 
 import math
 import sys

@@ -21,16 +21,22 @@ CONFIGS = ["signoff/trivane.limits.toml", "signoff/trivane.toml"]
 
 # what each bench simulates, for the table's source column
 SOURCES = {
-    "calibrate": "extracted core and bank",
-    "stability": "extracted core and bank",
-    "bias_loop": "extracted core",
-    "threshold": "extracted core and bank",
+    "calibrate": "extracted",
+    "stability": "extracted",
+    "bias_loop": "extracted",
+    "threshold": "extracted, threshold deck",
     "model": "model",
     "ctrl_bench": "RTL",
     "ctrl_reset": "RTL",
     "ctrl_flow": "routed layout",
-    "strong": "extracted core and bank",
-    "compression": "extracted core and bank",
+    "strong": "extracted",
+    "compression": "extracted",
+}
+# figures of the model bench that are not the model's own
+FIGURE_SOURCES = {
+    "model.gain_error_db": "model against extracted",
+    "model.threshold_losing_db": "extracted, threshold deck",
+    "model.threshold_winning_db": "extracted, threshold deck",
 }
 
 
@@ -323,7 +329,7 @@ def results_table(rows, values, run_name):
             cells = [corner_cell(by_corner.get(corner, [])) for corner in CORNERS]
         else:
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
-        cells.append(SOURCES.get(bench, bench))
+        cells.append(FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, bench)))
         lines += [f"   * - {name}", f"     - {limit} {unit}".rstrip()] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines) + "\n"
 

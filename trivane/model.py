@@ -1,4 +1,4 @@
-"""Model bench: the Verilog-A model built from block runs, its code search, and its gain against the transistors."""
+"""Model bench: the Verilog-A model built from one run of the whole circuit, its code search, and its gain against the transistors."""
 
 import os
 import resource
