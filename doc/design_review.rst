@@ -64,8 +64,11 @@ the design. The last column says what covers it today.
      - serious
      - The model takes its parameters from block runs and is compared with a whole-circuit .ac run
        that the fit never saw.
-     - model_agreement at every corner (about 0.007 dB at nominal), and the planted fault
-       tests/faults/circuit_model_bank_bits_crossed.patch, which moves the gain by 1.9 to 3.4 dB.
+     - model_agreement at every corner, at nominal, and model_agreement_samples over the 20
+       samples, and the planted fault tests/faults/circuit_model_bank_bits_crossed.patch. Since
+       R27 the block figures come from the same run as the whole-circuit check, read through
+       0 V meters at the blocks' pins, and the bank's figures are filed under the code at the
+       bank's own pins, so crossed bits still read about 2 dB apart (tt, nominal).
    * - R7
      - If the sampling switch opens after the next code reaches the bank, the held level is tens of mV
        high and no later code can beat it.
@@ -164,19 +167,23 @@ sections on the model, mismatch, the drawn blocks and the planted faults.
      - The first threshold bench would have cost minutes a sample.
      - serious
      - The threshold deck carries no RF tone and searches in one staircase run.
-     - The bench prints its CPU time (about 25 s a sample alone), and the model bench runs it
-       once a sample and prints its figure.
+     - The bench prints its CPU time, and the model bench runs its detector and staircase decks
+       once a sample with the swing of its own whole-circuit run. The staircase runs with a
+       1 ns step ceiling and the detector's tone deck at 16 ps, which moved no decision and the
+       slope by under 0.1 %, at about a third of the earlier CPU.
    * - R20
      - bank_range would have been judged beside a core that was neither extracted nor loaded.
      - serious
-     - signoff/lna_core.toml and signoff/cap_bank.toml each list both drawn blocks.
-     - bank_range and core_noise_figure on the extracted pair.
+     - Every configuration lists each drawn block that its benches instantiate (R49).
+     - bank_range and core_noise_figure beside all five extracted blocks.
    * - R21
      - calibrate's probes inside the bank vanish once the bank is extracted.
      - serious
      - trivane/probes.py maps each unit's drain to xunitN.drain or xunitN_drain by reading the
        netlist simulated, and fails when a unit is missing.
-     - tests/test_probes.py, and calibrate on the extracted bank at every corner.
+     - tests/test_probes.py, and calibrate on the extracted bank at every corner. The
+       comparator's latch and clock probes go through the same name map and hold on its
+       extracted netlist, and nothing probes inside the detector or the bias.
    * - R22
      - A logic fault that keeps the best without arm could not be caught.
      - serious
@@ -239,22 +246,35 @@ modes and the five drawn blocks. An entry that waits for later work says which.
      - Each mismatch sample was a different die in every deck.
      - serious
      - Every gain figure of a sample comes from one netlist holding one draw.
-     - Waits for the model on one die, with the three remaining blocks drawn.
+     - Done. benches/model_die.sp runs trivane_rf flattened by trivane/die.py with a 0 V meter
+       in every block pin on out, so each .ac gives the whole circuit's gain and each block's
+       current at once: 16 codes with the detector off and one with it on. The core's gm,
+       A_in and drain admittance come from a fit over the codes. The row
+       model_agreement_samples holds the agreement within 1 dB over the 20 samples at every
+       corner. The threshold keeps its own decks.
    * - R28
      - The model held its gain flat across the band.
      - serious
      - Block figures at 2.402, 2.44 and 2.480 GHz, interpolated.
-     - Waits for the model on one die.
+     - Done. model/parameters.py interpolates every block figure quadratically in frequency,
+       and the agreement is judged at 2.402, 2.42, 2.44, 2.46 and 2.480 GHz, two of them
+       between the points the model was taken at. Ld's series loss stays at its 2.44 GHz value,
+       as in the coil model, which at first cost 0.08 dB at the band edges.
    * - R29
      - The threshold was resolved to 0.02 dB against a window edge of 0.02 dB.
      - minor
      - The bench prints both edges of its bracket.
-     - Waits for the threshold rework with the drawn comparator.
+     - Done. The staircase steps 0.01 dB to 0.08 dB, and the rows
+       comparator_threshold_losing_edge (at least 0.02 dB) and
+       comparator_threshold_winning_edge (at most 0.15 dB) judge each edge over the 20 samples,
+       as do the two rows at 85 C and 1.08 V.
    * - R30
      - The detector's follower and the comparator's first-stage device were 16 um fingers.
      - minor
      - Both are two 8 um fingers.
-     - Done. The detector slope and the threshold moved by under 2 %.
+     - Done. The detector slope and the threshold moved by under 2 %. Every drawn finger is
+       within 10 um: the follower and xm1 are two 8 um fingers, and the bias's widest finger
+       is 4 um.
    * - R31
      - A fallback to a transient operating point passed unseen, and a missing reset of best
        passed the reset test.
@@ -269,8 +289,9 @@ modes and the five drawn blocks. An entry that waits for later work says which.
      - The documents reported the nominal agreement alone and named no run.
      - minor
      - Each figure names its run.
-     - Partly done: the README's results name the CI run. The agreement over samples waits for
-       the model on one die.
+     - Done. The README's and datasheet's figures name the CI run (commit, date, command) and
+       say what was simulated. The agreement is given at nominal with its spread over the 20
+       samples beside it, and the threshold edges are labelled as the threshold deck's.
    * - R33
      - lowgain during a sweep would leave the tank up to 11 codes off.
      - serious
@@ -289,14 +310,20 @@ modes and the five drawn blocks. An entry that waits for later work says which.
      - serious
      - A fault in a drawn block patches its drawing script and schematic together with
        build = "make layout"; replica_gate stays a port of its own.
-     - Done for the strong-signal fault and the layout fault. The bias filter fault moves to the
-       drawn lna_bias when it is drawn.
+     - Done. lna_bias carries replica_gate as a port, tied to vbias in trivane_rf, so
+       benches/bias_loop.sp opens the loop on the extracted bias. The bias filter fault patches
+       layout/lna_bias.py and the schematic with build = "make layout" and fails the phase
+       margin row at slow_hot (47.9 degrees) and slow_cold (37.7), in a configuration cut
+       down to the bias loop.
    * - R36
      - Two of the three new locked rows could not fail.
      - serious
      - The detector's figure is in dB of the tone, both step directions; the comparator's row
        is its threshold in dB behind the drawn detector.
-     - Waits for the three remaining blocks drawn.
+     - Done. detector_settling reads the slower of a 1 dB step up and down, det averaged over
+       tone periods and converted with the slope of the same run, and reads 33.7 ns at tt with
+       one sink removed against 24.3 ns drawn. comparator_threshold_block runs the threshold
+       decks behind the drawn detector. core_current holds the core at 2.7 to 3.3 mA.
    * - R37
      - lowgain's compression at -10 dBm is set by M1, which a tank shunt does not touch.
      - serious
@@ -441,8 +468,10 @@ the entry says otherwise, and the release's CI run is named in the README.
      - serious
      - Every configuration lists each drawn block its benches instantiate. The isolbox
        junctions are handled per drawn block.
-     - The merge and the isolbox bench take any block that declares an isolbox. The
-       configurations wait for the three layouts.
+     - Done. Every configuration lists each drawn block its benches instantiate, with our
+       extracted netlist, and no deck includes a block schematic of its own. M2R's isolbox
+       junctions go into lna_bias's merged netlist, held by lna_bias.toml's isolbox rows, and
+       lna_bias_isolbox stands in signoff/pending beside lna_core_isolbox.
    * - R50
      - A lowgain-at-wake bench holding "the default run's code" would compare two benches.
      - serious
