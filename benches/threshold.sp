@@ -49,7 +49,10 @@ vclock clock_source 0 pulse(0 {vdd} 50n 100p 100p 24.9n 50n)
 rclock clock_source clk 100
 vdetector_enable det_en 0 pwl(0 {enable_start} 100.5n {enable_start} 100.6n {vdd})
 vcomparator_enable cmp_en 0 pwl(0 {enable_start} 125.5n {enable_start} 125.6n {vdd})
-vforce force 0 pwl(0 0 225n 0 225.1n {vdd} 275n {vdd} 275.1n 0)
+* force is high in the operating points that set det's level, as in a sample, so the
+* comparator's wake latch has one state there; without it the drawn comparator's operating
+* point failed at slow_hot
+vforce force 0 pwl(0 {enable_start} 225n {enable_start} 225.1n {vdd} 275n {vdd} 275.1n 0)
 varm arm 0 pulse(0 {vdd} 325n 100p 100p 49.9n 100n 15)
 
 * code 0 at its level, code 1 a clear win, then the rising staircase

@@ -223,6 +223,119 @@ def merge_parallel(text, keep=()):
     return "\n".join(out) + "\n"
 
 
+RESISTOR_MODEL = re.compile(r"r(ppd|high|sil)", re.IGNORECASE)
+
+
+def resistor(line, number):
+    """(name, end nets, bulk, model, parameters) of a kit resistor line, or None."""
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    plain = [word for word in words[1:] if "=" not in word]
+    if not plain or not RESISTOR_MODEL.fullmatch(plain[-1]):
+        return None
+    if len(plain) != 4:
+        raise MergeError(f"line {number}: a resistor needs two ends, a bulk and a model: '{line}'")
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"line {number}: {words[0]} has no {key}")
+    return words[0], plain[:2], plain[2], plain[3], parameters
+
+
+def merge_series(text):
+    """The netlist text with each chain of resistor segments joined into one resistor.
+
+    A net that only two segments of one model, width and bulk share, with nothing else on it
+    but wiring capacitors, is inside a chain. The chain becomes one resistor of the segments'
+    summed length between its two outer nets, as LVS counts it, and the wiring capacitance of
+    each inner net moves to the nearer end. The kit evaluates every segment with internal nodes
+    of its own, and a chain of them left the comparator's operating point unsolved at slow_hot.
+    """
+    lines = logical_lines(text)
+    ports = set()
+    users = defaultdict(list)
+    segments = {}
+    for number, line in enumerate(lines, 1):
+        words = [word for word in line.split() if "=" not in word]
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports.update(words[2:])
+            continue
+        found = resistor(line, number)
+        if found:
+            segments[number] = found
+            for net in found[1]:
+                users[net].append(("end", number))
+            users[found[2]].append(("other", number))
+        elif words[0][0] in "Cc" and len(words) >= 3:
+            for net in words[1:3]:
+                users[net].append(("wire", number))
+        elif words[0][0] in "XxMmRrLlDd":
+            for net in words[1:]:
+                users[net].append(("other", number))
+
+    def kind(number):
+        name, _, bulk, model, parameters = segments[number]
+        return model.lower(), bulk, parameters["w"]
+
+    inner = {}
+    for net, uses in users.items():
+        ends = [number for use, number in uses if use == "end"]
+        if net in ports or len(ends) != 2 or any(use == "other" for use, _ in uses):
+            continue
+        if ends[0] != ends[1] and kind(ends[0]) == kind(ends[1]):
+            inner[net] = ends
+
+    # walk each chain from an outer end
+    chains, seen = [], set()
+    for number, (name, ends, bulk, model, parameters) in segments.items():
+        if number in seen or all(net in inner for net in ends):
+            continue
+        outer = ends[0] if ends[0] not in inner else ends[1]
+        chain, nets, current, net = [number], [outer], number, [e for e in ends if e != outer or ends[0] == ends[1]][-1]
+        seen.add(number)
+        while net in inner:
+            nets.append(net)
+            current = next(other for other in inner[net] if other != current)
+            chain.append(current)
+            seen.add(current)
+            far = segments[current][1]
+            net = far[1] if far[0] == net else far[0]
+        nets.append(net)
+        if len(chain) > 1:
+            chains.append((chain, nets))
+
+    drop, moved, added = set(), {}, {}
+    for chain, nets in chains:
+        name, _, bulk, model, parameters = segments[chain[0]]
+        length = sum(value(segments[number][4]["l"], segments[number][0]) for number in chain)
+        rest = " ".join(f"{key}={text}" for key, text in parameters.items() if key not in ("w", "l"))
+        added[chain[0]] = (f"{name} {nets[0]} {nets[-1]} {bulk} {model} l={show(length, 'u')} w={parameters['w']}"
+                           f"{' ' + rest if rest else ''}")
+        drop.update(chain[1:])
+        for index, net in enumerate(nets[1:-1], 1):
+            moved[net] = nets[0] if index <= (len(nets) - 1) / 2 else nets[-1]
+
+    out = []
+    for number, line in enumerate(lines, 1):
+        if number in drop:
+            continue
+        if number in added:
+            out.append(added[number])
+            continue
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4 and (words[1] in moved or words[2] in moved):
+            a, b = moved.get(words[1], words[1]), moved.get(words[2], words[2])
+            if a == b:
+                continue
+            out.append(" ".join([words[0], a, b] + words[3:]))
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def add_isolboxes(text, block, boxes, **options):
     """The netlist text with each isolbox's two junction capacitors ahead of .ends.
 
@@ -290,6 +403,8 @@ def main(arguments):
         merged = merge(text, devices).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, RF fingers merged")
     elif getattr(module, "MERGE_PARALLEL", False):
         merged = merge_parallel(text).replace(f"{name}, extracted by Magic", f"{name}, extracted by Magic, fingers merged")
+        if getattr(module, "MERGE_SERIES", False):
+            merged = merge_series(merged).replace("fingers merged", "fingers and resistor segments merged")
     else:
         raise MergeError(f"layout/{name}.py declares neither RF_DEVICES nor MERGE_PARALLEL")
     # Every isolbox in the layout must be declared, at its drawn size.

@@ -14,7 +14,9 @@ from .pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWEL
 # net found in more than one channel is joined by a Metal4 column near its terminals.
 # Our extracted netlist merges the split pairs' fingers and drops the shorted dummies
 # (layout/merge.py), because the calibrate transient evaluates every MOS at each 8 ps step.
+# It also joins each resistor's segments, whose chains left the operating point unsolved.
 MERGE_PARALLEL = True
+MERGE_SERIES = True
 
 DEVICE_GAP = 0.7
 TRACK_PITCH = 0.5

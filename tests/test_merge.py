@@ -301,3 +301,45 @@ def test_kept_devices_and_shorted_rf_dummies_in_the_parallel_merge():
     assert "xm1r a b vss vss" in merged and "X1 " not in merged
     with pytest.raises(MergeError, match="RF finger"):
         merge_parallel(text)
+
+
+CHAIN = """* chain, extracted by Magic
+.subckt chain a b tap vdd vss
+X1 a n1 vss rppd l=10u w=0.5u
+X2 n1 n2 vss rppd l=10u w=0.5u
+X3 n3 n2 vss rppd l=5u w=0.5u
+X4 n3 b vss rppd l=10u w=0.5u
+X5 b tap vss rppd l=4u w=1u
+X6 tap vss vss rppd l=4u w=1u
+X7 tap vdd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Cw1 n1 vss 4e-15
+Cw2 n2 vdd 2e-15
+Cw3 n3 vss 1e-15
+Cw4 n1 n2 5e-16
+Cw5 a b 3e-16
+.ends chain
+"""
+
+
+def test_series_segments_join_into_one_resistor():
+    from layout.merge import merge_series
+    lines = {line.split()[0]: line.split() for line in merge_series(CHAIN).splitlines() if line and line[0] in "XC"}
+    assert lines["X1"][1:5] == ["a", "b", "vss", "rppd"]
+    assert number(parameters(" ".join(lines["X1"]))["l"]) == pytest.approx(35e-6)
+    assert "X2" not in lines and "X3" not in lines and "X4" not in lines
+    # a net with a device on it, or a change of width, ends a chain
+    assert lines["X5"][1:3] == ["b", "tap"] and lines["X6"][1:3] == ["tap", "vss"]
+    # each inner net's wiring goes to the nearer end, and a capacitor inside the chain goes
+    assert lines["Cw1"][1:3] == ["a", "vss"]
+    assert lines["Cw3"][1:3] == ["b", "vss"]
+    assert lines["Cw2"][1] in ("a", "b") and lines["Cw2"][2] == "vdd"
+    assert "Cw4" not in lines
+    assert lines["Cw5"][1:3] == ["a", "b"]
+
+
+def test_series_merge_fails_on_a_garbled_resistor():
+    from layout.merge import merge_series
+    with pytest.raises(MergeError):
+        merge_series(CHAIN.replace("X3 n3 n2 vss rppd l=5u w=0.5u", "X3 n3 n2 rppd l=5u w=0.5u"))
+    with pytest.raises(MergeError):
+        merge_series(CHAIN.replace("X3 n3 n2 vss rppd l=5u w=0.5u", "X3 n3 n2 vss rppd w=0.5u"))
