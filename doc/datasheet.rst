@@ -95,8 +95,9 @@ Results
 The table gives every row of the specification and every row of the project's own at each of
 the four corners (tt, slow_hot, slow_cold and fast_cold). Rows run over mismatch give the least
 and largest of their 20 samples, and rows judged at one corner give that corner alone. The
-source says what was simulated. "Extracted core and bank" means the whole circuit with the
-extracted netlists of the drawn lna_core and cap_bank and the schematics of the other blocks.
+source says what was simulated. "Extracted" means the whole circuit with the extracted
+netlists of all five drawn blocks and no schematic. "Model" is the Verilog-A model's own code
+search, and "model against extracted" its gain against the transistors of the same run.
 The table is written by ``make datasheet`` from the ``signoff run signoff/trivane.toml`` of
 CI's run of commit d484450 on 2026-12-25 (``bash .ci/run`` in a clean clone), the same
 run as the README's results.
@@ -162,12 +163,18 @@ The least Rollett K over the 16 codes, from the stability bench's S-parameters:
 
 .. image:: stability.png
 
-The comparator threshold over the 20 fixed-seed mismatch samples at each corner, with its
-window of 0.02 to 0.15 dB shaded:
+The comparator threshold over the 20 fixed-seed mismatch samples at each corner, as the
+bracket that the threshold deck's staircase gives (the largest step rejected and the smallest
+taken), with its window of 0.02 to 0.15 dB shaded:
 
 .. image:: threshold.png
 
-The model's gain against the transistors' at each code:
+The model's gain against the transistors' at each code at 2.44 GHz, nominal sample of each
+corner. The model bench takes every block figure and the whole circuit's gain from one run of
+the extracted circuit, read through 0 V meters at the blocks' pins on out, so a sample's block
+figures and its check share one mismatch draw. The block figures are taken at 2.402, 2.44 and
+2.480 GHz and interpolated, and the agreement is judged at 2.402, 2.42, 2.44, 2.46 and
+2.480 GHz:
 
 .. image:: model_agreement.png
 
@@ -177,8 +184,16 @@ the noise figure in build/datasheet/.
 Layout
 ------
 
+All five analog blocks are drawn from the kit's PCells by the scripts in layout/ and signed
+off on our extracted netlists (layout/merge.py), which put Magic's fingers back into the drawn
+devices and carry the isolated p-wells' junctions as capacitors.
+
 .. image:: lna_core_layout.png
 .. image:: cap_bank_layout.png
+.. image:: lna_bias_layout.png
+.. image:: env_detector_layout.png
+.. image:: sample_comparator_layout.png
 
-lna_core covers 7,361 um2 and cap_bank 16,455 um2 (area figures of the same CI run's
-``signoff run signoff/cap_bank.toml``).
+The drawn areas are lna_core 7,361 um2, cap_bank 16,455 um2, lna_bias 4,353 um2, env_detector
+2,336 um2 and sample_comparator 14,625 um2 (area figures of the same CI run's ``signoff run
+signoff/sample_comparator.toml``).

@@ -460,14 +460,19 @@ vdd/68 from a 118 kohm and 1.75 kohm divider. The divider's ground leg is now 13
 (3.5 kohm), which doubles the step to vdd/35, and the same four samples read 0.040 to 0.046 dB
 on the losing edge and 0.045 to 0.056 dB on the winning one.
 
-Operating point lost at slow_cold with the drawn blocks
--------------------------------------------------------
+Operating point lost at the slow corners with the drawn blocks
+--------------------------------------------------------------
 With the bias, detector and comparator drawn, the threshold deck and the bank level bench fell
 back to a transient operating point at slow_cold, and the model bench failed with its threshold
 deck. KLU reported a singular matrix at the replica cascode's internal RF gate node, at the
 comparator's trim node and at vbias. The replica pair had taken the kit's RF model (rfmode=1)
 with the RF cell it is drawn in, which adds gate and substrate nodes that carry no DC. The
-replica now uses the plain model, which gives the same DC, and the threshold deck converged
-with it at slow_cold once 1 Tohm was placed from every node to ground (rshunt). The bank level
-bench needed the same shunt. The shunt leaks the 0.5 pF hold node with a 0.5 s time constant,
-a few uV over a staircase.
+replica now uses the plain model, which gives the same DC, and both decks place 1 Tohm from
+every node to ground (rshunt), which leaks the 0.5 pF hold node with a 0.5 s time constant, a
+few uV over a staircase. CI's first run of this release (commit 2902cc1) then lost the threshold
+deck's operating point at slow_hot, where the r3_cmc model warned of its internal voltages in
+the comparator's resistor segments and the wake latch had no defined state. Our extracted
+netlist of the comparator now joins each resistor's segments into one resistor, as LVS counts
+them (twelve segments became two), and force is high in the operating points that set det's
+level, as in a sample. The comparator bench of sample_comparator.toml then met its row at all
+four corners, and the model bench at tt and slow_hot over four samples each.
