@@ -3,7 +3,9 @@
 .include cells.spice
 .include circuits/coil.spice
 .include die_circuit.spice
-.option klu noopiter
+* 1 Tohm from every node to ground, because at slow_cold one mismatch sample's operating point
+* was singular at vbias and ngspice fell back to a transient one; it moves no gain by 0.001 dB
+.option klu noopiter rshunt=1e12
 
 * die_circuit.spice is trivane_rf flattened by trivane/die.py with a 0 V meter in every block
 * pin on out. Each run below gives the whole circuit's gain and the current into each block at
