@@ -3,9 +3,8 @@
 .include cells.spice
 .include circuits/coil.spice
 .include die_circuit.spice
-* 1 Tohm from every node to ground, because at slow_cold one mismatch sample's operating point
-* was singular at vbias and ngspice fell back to a transient one; it moves no gain by 0.001 dB
-.option klu noopiter rshunt=1e12
+* solver options from trivane/model.py, which tries another set when the operating point fails
+.include die_options.spice
 
 * die_circuit.spice is trivane_rf flattened by trivane/die.py with a 0 V meter in every block
 * pin on out. Each run below gives the whole circuit's gain and the current into each block at

@@ -201,3 +201,26 @@ def test_code_from_bits():
 def test_model_card():
     card = model.model_card("gain_card", "trivane_gain", {"a_in": 3.2, "gm": 0.0204})
     assert card.splitlines() == [".model gain_card trivane_gain", "+ a_in=3.2", "+ gm=0.0204"]
+
+
+def test_die_options_tried_until_the_operating_point_holds():
+    from trivane.model import first_solved
+    tried = []
+
+    def run(option):
+        tried.append(option)
+        if option != "c":
+            raise SimulationError("model_die.log: the operating point failed and ngspice fell back to a transient one")
+        return 1.0
+    assert first_solved(run, ("a", "b", "c")) == (2, 1.0)
+    assert tried == ["a", "b", "c"]
+
+    def broken(option):
+        raise SimulationError("model_die.log: no figure die_complete")
+    with pytest.raises(SimulationError, match="die_complete"):
+        first_solved(broken, ("a", "b"))
+
+    def always_falls_back(option):
+        raise SimulationError("the operating point failed and ngspice fell back to a transient one")
+    with pytest.raises(SimulationError, match="fell back"):
+        first_solved(always_falls_back, ("a", "b"))

@@ -16,6 +16,12 @@ CODES = 16
 # the VA model and the parameter script evaluate the same equations
 ARITHMETIC_TOLERANCE_DB = 0.01
 
+# Solver options of the one-die deck, tried in turn. At the slow corners a few mismatch samples
+# lost the operating point with KLU, with the 1 Tohm shunt or without it, and ngspice fell
+# back to a transient one. Sparse 1.3 solved each of them but takes about ten times as long.
+DIE_OPTIONS = (".option klu noopiter rshunt=1e12", ".option klu noopiter", ".option noopiter rshunt=1e12")
+FALLBACK = "fell back to a transient"
+
 # noise values step halfway between clock edges, so each edge sees a steady, fresh value
 NOISE_PERIOD = 25e-9
 NOISE_OFFSET = 12.5e-9
@@ -53,6 +59,17 @@ def cal_error_db(gains, held_code):
     return float(max(gains) - gains[held_code])
 
 
+def first_solved(run, options):
+    """Index and figures of the first option set whose run keeps its operating point."""
+    for index, option in enumerate(options):
+        try:
+            return index, run(option)
+        except SimulationError as error:
+            if FALLBACK not in str(error) or index == len(options) - 1:
+                raise
+    raise SimulationError("no solver options to try")
+
+
 def link(target, source):
     if target.exists() or target.is_symlink():
         target.unlink()
@@ -67,7 +84,12 @@ def simulate(folder, root, run_folder, vdd, temperature, seed):
     rf = (root / "circuits/trivane_rf.spice").read_text()
     (folder / "die_circuit.spice").write_text(
         "* trivane_rf flattened by trivane/die.py with the model's meters\n" + die.open_netlist(rf))
-    need(finish(start(benches / "model_die.sp", folder, "model_die.log")), "die_complete", "model_die.log")
+
+    def run_die(option):
+        (folder / "die_options.spice").write_text(option + "\n")
+        return need(finish(start(benches / "model_die.sp", folder, "model_die.log")), "die_complete", "model_die.log")
+
+    die_options, _ = first_solved(run_die, DIE_OPTIONS)
     blocks, circuit = model.read_die(folder, die.bank_bit_ports(rf))
     noise = finish(start(benches / "model_noise.sp", folder, "model_noise.log"))
     need(noise, "noise_complete", "model_noise.log")
@@ -126,6 +148,7 @@ def simulate(folder, root, run_folder, vdd, temperature, seed):
         "best_code": int(np.argmax(model_gains)),
         "gain_error_code": errors[worst][1],
         "gain_error_frequency_ghz": model.CHECK_FREQUENCIES_HZ[worst] / 1e9,
+        "die_options": die_options,
     }
     for frequency, (error, _) in zip(model.CHECK_FREQUENCIES_HZ, errors):
         report[f"gain_error_{model.mhz(frequency)}_db"] = error
