@@ -99,8 +99,11 @@ source says what was simulated. "Extracted" means the whole circuit with the ext
 netlists of all five drawn blocks and no schematic. "Model" is the Verilog-A model's own code
 search, and "model against extracted" its gain against the transistors of the same run.
 The table is written by ``make datasheet`` from the ``signoff run signoff/trivane.toml`` of
-CI's run of commit d484450 on 2026-12-25 (``bash .ci/run`` in a clean clone), the same
-run as the README's results.
+CI's run of commit d484450 on 2026-12-25 (``bash .ci/run`` in a clean clone), the previous
+release with lna_bias, env_detector and sample_comparator from their schematics. It and the
+curves below have not been rewritten for the five drawn blocks yet, because CI's runs of this
+release failed on one or two model samples before ``make datasheet``; the README gives this
+release's figures.
 
 .. include:: datasheet_results.rst
 

@@ -444,11 +444,16 @@ the entry says otherwise, and the release's CI run is named in the README.
      - serious
      - .ci/run prints the CPU of each step and trivane/cpu.py the CPU that each command bench
        printed, in CI's own units.
-     - The measure is done: doc/ci_cpu.rst holds this release's CI run by step and by bench,
-       for the modes and the three layouts to budget against. The budget is not met. That run
-       took 245.9 CPU minutes on a machine that runs the same decks about twice as slowly as
-       the one that measured 114, so cuts to the threshold staircase and calibrate come before
-       the modes add runs.
+     - Met in CPU for the five drawn blocks, though that run failed on one model sample (see
+       the README). CI's run of commit 228b931 took 159.7 CPU minutes in all
+       (3,194 s wall), under the budget, by step and bench in doc/ci_cpu.rst. The cuts: the
+       model bench's block figures from one run of 17 operating points in place of five block
+       decks of 38, its threshold decks with the staircase at a 1 ns step ceiling and the tone
+       at 16 ps, the threshold's first deck taken from the model's own run, and CI signing off
+       three runs at a time, which keeps side by side runs from slowing each other. calibrate
+       took 1,222 to 1,482 CPU s a corner, against the plan's 10 CPU minutes on a
+       quiet machine, because this machine runs the same decks about twice as slowly as the one
+       that measured that aim (1,571 to 1,641 CPU s in the previous release's CI).
    * - R47
      - lowpower had none of the default mode's guard rows.
      - serious
