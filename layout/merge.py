@@ -294,7 +294,8 @@ def merge_series(text):
         if number in seen or all(net in inner for net in ends):
             continue
         outer = ends[0] if ends[0] not in inner else ends[1]
-        chain, nets, current, net = [number], [outer], number, [e for e in ends if e != outer or ends[0] == ends[1]][-1]
+        chain, nets, current = [number], [outer], number
+        net = ends[1] if outer == ends[0] else ends[0]
         seen.add(number)
         while net in inner:
             nets.append(net)
